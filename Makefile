@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile : benches, main job, tests and sign-off of pilotpump
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/pilotpump.toml
+CORNER  ?= tt_3v3_27c
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+BENCHES := acquire lock gain trim range startup settle noise supply stability
+
+.PHONY: all demo test signoff venv $(BENCHES)
+
+all: test
+
+# ============================================================================
+# Python environment
+# ============================================================================
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# ============================================================================
+# Main job: the macro locks in the customer's loop at typical
+# ============================================================================
+demo: $(PYTHON)
+	signoff sim $(CONFIG) acquire --corner tt_3v3_27c
+	$(PYTHON) tools/plot_acquire.py build/signoff/pilotpump.sim.acquire/spec/acquire/tt_3v3_27c/acquire_waveform.txt doc/acquire_tt.png
+
+# ============================================================================
+# One bench at one corner (make gain CORNER=ss_3v0_m40c)
+# ============================================================================
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	cat signoff/pending

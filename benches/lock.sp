@@ -1,0 +1,44 @@
+* pilotpump lock: macro in the customer's loop, 100 mV off lock
+* ============================================================================
+* lock.sp : phase error in lock with a behavioural VCO
+* ============================================================================
+.include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/customer_loop.sp
+.option reltol=1e-4 method=gear
+
+vdda     vdda   0  {vdd}
+vddd     vddd   0  {vdd}
+iiref    vdda   iref  50u
+riref    vdda   iref  10meg
+vtest    test   0  0
+vtrim4   trim4  0  {vdd}
+vtrim3   trim3  0  0
+vtrim2   trim2  0  0
+vtrim1   trim1  0  0
+vtrim0   trim0  0  0
+xref     ref    reference_by_phase
+xvco     tune   theta  div  vco_by64
+xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
+vsense   cpout  pump  0
+xfilter  pump   zero  tune  customer_filter
+.ic v(pump)=1.6 v(zero)=1.6 v(tune)=1.6 v(theta)=0
+
+* phase error in ps, reference leading positive, wrapped to one cycle
+berror   error  0  v={-1e12*tref*(v(theta)-floor(v(theta)+0.5))}
+
+.control
+save v(error) v(tune) v(cpout)
+let tref = 1/203.90625e6
+let stop = 1.5e-6
+let start = stop-50*tref
+tran 5p $&stop
+meas tran peakhigh max v(error) from=$&start to=$&stop
+meas tran peaklow min v(error) from=$&start to=$&stop
+meas tran mean avg v(error) from=$&start to=$&stop
+meas tran vtune avg v(tune) from=$&start to=$&stop
+let peak = max(abs(peakhigh), abs(peaklow))
+echo "phase_error_ps = $&peak"
+echo "mean_phase_error_ps = $&mean"
+echo "vtune_v = $&vtune"
+.endc
+.end

@@ -1,0 +1,90 @@
+* pilotpump noise: charge-pump share of the in-band floor
+* ============================================================================
+* noise.sp : on-time from a transient, then test-mode .noise
+* ============================================================================
+.include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/customer_loop.sp
+.option reltol=1e-4 method=gear
+
+* ----------------------------------------------------------------------------
+* Macro, code 16
+* ----------------------------------------------------------------------------
+vdda     vdda   0  {vdd}
+vddd     vddd   0  {vdd}
+iiref    vdda   iref  50u
+riref    vdda   iref  10meg
+vtest    test   0  0
+vtrim4   trim4  0  {vdd}
+vtrim3   trim3  0  0
+vtrim2   trim2  0  0
+vtrim1   trim1  0  0
+vtrim0   trim0  0  0
+xref     ref    clock_50ohm  delay=0
+xdiv     div    clock_50ohm  delay=0
+xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
+
+* ----------------------------------------------------------------------------
+* Output: filter for the on-time run, tester source for .noise
+* ----------------------------------------------------------------------------
+* The two 1 mohm / 1e15 ohm links swap the filter for the held source
+* between the runs. The open link adds 4e-18 A/rtHz, far below the pump.
+vsense   cpout   sensed  0
+rfilter  sensed  pump    1m
+xfilter  pump    zero    tune  customer_filter
+rhold    sensed  held    1e15
+vtune    held    0       dc 1.5 ac 1
+hsense   current 0       vsense 1
+.ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5
+
+.control
+let tref = 1/203.90625e6
+let supply = @vdda[dc]
+let stop = 8*tref
+
+* on-time at zero phase error
+* UP steers to cpout while upb is low, DOWN while dn is high
+save v(xdut.upb) v(xdut.dn)
+tran 2p $&stop
+let vhalf = supply/2
+meas tran upstart when v(xdut.upb)=vhalf fall=6
+meas tran upend when v(xdut.upb)=vhalf rise=6
+meas tran dnstart when v(xdut.dn)=vhalf rise=6
+meas tran dnend when v(xdut.dn)=vhalf fall=6
+let ton = (upend-upstart+dnend-dnstart)/2
+let d = ton/tref
+let tonps = ton*1e12
+let widthdiff = (upend-upstart-dnend+dnstart)*1e12
+echo "t_on_ps = $&tonps"
+echo "d = $&d"
+echo "width_diff_ps = $&widthdiff"
+set duty = "$&d"
+
+* test mode, cpout held
+* The last argument of noise keeps each device's contribution in the plot.
+save all
+alter vtest dc = $&supply
+alter rfilter = 1e15
+alter rhold = 1m
+set worst = -1000
+set worstvt = 0
+foreach millivolts 600 1500 2400
+  let vt = $millivolts/1000
+  alter vtune dc = $&vt
+  op
+  let vop = v(cpout)
+  echo "op_vtune_$millivolts = $&vop"
+  noise v(current) vtune lin 1 100k 100k 1
+  print all > noise_$millivolts
+  let si = onoise_spectrum^2
+  let floor = 10*log10($duty*si*(2*pi*64/400e-6)^2/2)
+  echo "si_$millivolts = $&si"
+  echo "floor_$millivolts = $&floor"
+  if floor > $worst
+    set worst = "$&floor"
+    set worstvt = $millivolts
+  end
+end
+echo "floor_dbc = $worst"
+echo "worst_vtune_mv = $worstvt"
+.endc
+.end

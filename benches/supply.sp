@@ -1,0 +1,43 @@
+* pilotpump supply: mean supply current in lock
+* ============================================================================
+* supply.sp : supply and bias current with 204 MHz clocks
+* ============================================================================
+* Taken from a transient, because a failed operating point can leave the
+* flip-flops metastable and misstate the idle current.
+.include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/customer_loop.sp
+.option reltol=1e-4 method=gear
+
+vdda     vdda   0  {vdd}
+vddd     vddd   0  {vdd}
+iiref    vdda   iref  50u
+riref    vdda   iref  10meg
+vtest    test   0  0
+vtrim4   trim4  0  {vdd}
+vtrim3   trim3  0  0
+vtrim2   trim2  0  0
+vtrim1   trim1  0  0
+vtrim0   trim0  0  0
+xref     ref    clock_50ohm  delay=0
+xdiv     div    clock_50ohm  delay=0
+xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
+vsense   cpout  pump  0
+xfilter  pump   zero  tune  customer_filter
+.ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5
+
+.control
+save i(vdda) i(vddd)
+let tref = 1/203.90625e6
+let start = 5*tref
+let stop = 15*tref
+tran 2p $&stop
+meas tran analog avg i(vdda) from=$&start to=$&stop
+meas tran digital avg i(vddd) from=$&start to=$&stop
+let idd = -(analog+digital)*1e3
+let idda = -analog*1e3
+let iddd = -digital*1e3
+echo "idd_ma = $&idd"
+echo "idda_ma = $&idda"
+echo "iddd_ma = $&iddd"
+.endc
+.end

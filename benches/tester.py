@@ -1,0 +1,155 @@
+# ============================================================================
+# tester.py : production tester on one ngspice session
+# ============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+ICP_UA = 400.0
+TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+TESTER_VDD = 3.3
+TESTER_TEMP = 27.0
+TESTER_VTUNE = 1.5
+
+# A singular matrix on the way to an operating point is only a warning;
+# ngspice says "error" or "aborted" when the analysis really fails.
+FAILURE = re.compile(r"error|aborted|timestep too small|no convergence|"
+                     r"not found|cannot|no such vector", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Test-mode fixture
+# ----------------------------------------------------------------------------
+# cpout is held by a source through a 0 V sense source, as the tester does.
+# The clocks are stopped and test is high, so UP and DOWN are both on.
+FIXTURE = """\
+* pilotpump production tester
+.include {header}
+.include {netlist}
+.include {root}/netlist/pilotpump.sp
+.option reltol=1e-4 method=gear
+.nodeset v(xdut.dummy)={vtune}
+
+vsupply  supply  0       {{vdd}}
+vtest    test    0       {{vdd}}
+rref     ref     0       50
+rdiv     div     0       50
+iiref    supply  iref    50u
+riref    supply  iref    10meg
+vsense   cpout   held    0
+vtune    held    0       {vtune}
+{trim_sources}
+xdut supply supply 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
+.end
+"""
+
+
+def trim_levels(code, vdd):
+    return {pin: vdd if code >> (4 - bit) & 1 else 0.0 for bit, pin in enumerate(TRIM_PINS)}
+
+
+def spiceinit():
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------------
+class Session:
+    """ngspice in pipe mode, so that one mismatch sample serves every read."""
+
+    END = "@@end-of-command@@"
+
+    def __init__(self, workdir, vtune=TESTER_VTUNE):
+        self.workdir = pathlib.Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(spiceinit())
+        deck = self.workdir / "tester.sp"
+        sources = "\n".join(f"v{pin:<7} {pin:<7} 0       0" for pin in TRIM_PINS)
+        deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
+                                       netlist=os.environ["SIGNOFF_NETLIST"],
+                                       root=ROOT, vtune=vtune, trim_sources=sources))
+        self.log = open(self.workdir / "tester.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run("echo loaded")
+
+    def run(self, command):
+        self.log.write(f"> {command}\n")
+        self.process.stdin.write(f"{command}\necho {self.END}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == self.END:
+                break
+            self.log.write(line)
+            lines.append(line.rstrip("\n"))
+        else:
+            raise SimulationError(f"ngspice ended during '{command}'")
+        failures = [line for line in lines if FAILURE.search(line) and "-> " not in line]
+        if failures:
+            raise SimulationError(f"'{command}': {failures[0].strip()}")
+        return lines
+
+    def value(self, expression):
+        for line in self.run(f"print {expression}"):
+            match = re.match(rf"\s*{re.escape(expression)}\s*=\s*(\S+)", line, re.IGNORECASE)
+            if match:
+                return float(match.group(1))
+        raise SimulationError(f"no value printed for {expression}")
+
+    def condition(self, vdd, temp):
+        self.vdd = vdd
+        self.run(f"alterparam vdd={vdd}")
+        self.run("reset")
+        self.run(f"option temp={temp}")
+
+    def set_code(self, code):
+        for pin, level in trim_levels(code, self.vdd).items():
+            self.run(f"alter v{pin} dc={level}")
+
+    def net_ua(self):
+        self.run("op")
+        return 1e6 * self.value("i(vsense)")
+
+    def close(self):
+        try:
+            self.run("quit")
+        except SimulationError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+class Tester:
+    """The production tester: 3.3 V, 27 C, VTUNE 1.5 V, 1 uA resolution.
+
+    Every read is a DC solution, so it is the fully settled value; the
+    settling wait is shown by the startup bench's code step."""
+
+    def __init__(self, session):
+        self.session = session
+        self.session.condition(TESTER_VDD, TESTER_TEMP)
+        self.reads = 0
+
+    def set_code(self, code):
+        self.session.set_code(code)
+
+    def wait(self, seconds):
+        pass
+
+    def read_net_ua(self):
+        self.reads += 1
+        return round(self.session.net_ua())

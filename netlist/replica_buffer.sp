@@ -1,0 +1,140 @@
+* ============================================================================
+* replica_buffer.sp : unity-gain buffer holding dummy at cpout
+* ============================================================================
+
+.subckt replica_buffer vdda vss inp inn out ibias
+
+* ----------------------------------------------------------------------------
+* Bias from the ibias diode
+* ----------------------------------------------------------------------------
+xbiasdiode  ibias     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2  ; 20 uA unit, 0.3 V overdrive
+xnrefsrc    nbias     ibias     vdda      vdda  sg13_hv_pmos  w=8u    l=1u    ng=1  ; 10 uA, half unit
+xnrefdiode  nbias     nbias     vss       vss   sg13_hv_nmos  w=3u    l=1u    ng=1  ; 10 uA NMOS reference
+
+* cascode gates
+xpcassink   pcas      nbias     vss       vss   sg13_hv_nmos  w=1.5u  l=1u    ng=1  ; about 6 uA
+xpcasdiode  pcas      pcas      vdda      vdda  sg13_hv_pmos  w=1.3u  l=2u    ng=1  ; leaves 0.4 V across the top sources
+xncassrc    ncas      ibias     vdda      vdda  sg13_hv_pmos  w=4u    l=1u    ng=1  ; about 5 uA
+xncasdiode  ncas      ncas      vss       vss   sg13_hv_nmos  w=0.45u l=2u    ng=1  ; leaves 0.35 V across the bottom mirror
+
+* ----------------------------------------------------------------------------
+* Class AB bias stacks
+* ----------------------------------------------------------------------------
+* Each stack copies one floating device at its own density over one output
+* device at 1/29 of its width, which sets about 270 uA in the output pair
+* at 27 C.
+xnfltsrc    nfloat    ibias     vdda      vdda  sg13_hv_pmos  w=8u    l=1u    ng=1  ; 10 uA
+xnfltdiode  nfloat    nfloat    nrep      vss   sg13_hv_nmos  w=0.57u l=0.45u ng=1  ; xabn density at 70 uA
+xnrepdiode  nrep      nrep      vss       vss   sg13_hv_nmos  w=0.95u l=0.45u ng=1  ; xoutn / 29
+xpfltsink   pfloat    nrep      vss       vss   sg13_hv_nmos  w=0.95u l=0.45u ng=1  ; copies the NMOS stack current
+xpfltdiode  pfloat    pfloat    prep      vdda  sg13_hv_pmos  w=1.43u l=0.45u ng=1  ; xabp density at 70 uA
+xprepdiode  prep      prep      vdda      vdda  sg13_hv_pmos  w=1.5u  l=0.45u ng=1  ; xoutp / 29
+
+* The NMOS pair takes its current out of the summing branches, so the
+* stacks give up 1/64 of it to keep the output current flat over VTUNE.
+xflttrack   nfloat    steer     vss       vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1  ; 1/64 of the NMOS pair tail
+
+* ----------------------------------------------------------------------------
+* Input tail and current switch
+* ----------------------------------------------------------------------------
+xtail1      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2  ; 80 uA tail, four units
+xtail2      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtail3      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtail4      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+
+* About 0.3 V above vdda/2 the switch hands the tail to the NMOS pair, so
+* the summed input gm stays nearly flat across VTUNE.
+xswitch     steer     steerref  ptail     vdda  sg13_hv_pmos  w=80u   l=2u    ng=8  ; long for a soft hand-over, 0.08 V tail margin at ss
+xrefupper   vdda      steerref  vss           rhigh         w=0.5u  l=102u  b=0   ; 300 kohm, vdda/2
+xreflower   steerref  vss       vss           rhigh         w=0.5u  l=102u  b=0
+xrefcap     steerref  vss                     cap_cmim      w=10u   l=10u         ; 0.15 pF, holds steerref
+
+xsteerd1    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; 1:1 mirror, 20 uA a unit
+xsteerd2    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+xsteerd3    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+xsteerd4    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+xsteerm1    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; copies the switched tail to the NMOS pair
+xsteerm2    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+xsteerm3    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+xsteerm4    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
+
+* ----------------------------------------------------------------------------
+* Input pairs
+* ----------------------------------------------------------------------------
+xinn1       foldtr    inp       ntail     vss   sg13_hv_nmos  w=40u   l=0.5u  ng=4  ; weak inversion, gm/Id 17 at 40 uA
+xinn2       foldtl    inn       ntail     vss   sg13_hv_nmos  w=40u   l=0.5u  ng=4
+xinp1       foldbr    inp       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8  ; weak inversion, gm/Id 16, near the NMOS pair
+xinp2       foldbl    inn       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8
+
+* ----------------------------------------------------------------------------
+* Summing circuit
+* ----------------------------------------------------------------------------
+xtopl1      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2  ; 140 uA a side, seven units
+xtopl2      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopl3      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopl4      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopl5      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopl6      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopl7      foldtl    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr1      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr2      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr3      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr4      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr5      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr6      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+xtopr7      foldtr    ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
+
+xcastl      lefttop   pcas      foldtl    vdda  sg13_hv_pmos  w=40u   l=0.45u ng=4  ; 0.8 mS, Miller current path
+xcastr      drivep    pcas      foldtr    vdda  sg13_hv_pmos  w=40u   l=0.45u ng=4
+
+xfloatlp    leftbot   pfloat    lefttop   vdda  sg13_hv_pmos  w=10u   l=0.45u ng=1  ; copy of xabp
+xfloatln    lefttop   nfloat    leftbot   vss   sg13_hv_nmos  w=4u    l=0.45u ng=1  ; copy of xabn
+xabp        driven    pfloat    drivep    vdda  sg13_hv_pmos  w=10u   l=0.45u ng=1  ; class AB control, 70 uA
+xabn        drivep    nfloat    driven    vss   sg13_hv_nmos  w=4u    l=0.45u ng=1  ; class AB control, 70 uA
+
+xcasbl      leftbot   ncas      foldbl    vss   sg13_hv_nmos  w=30u   l=0.45u ng=3  ; 1.4 mS, Miller current path
+xcasbr      driven    ncas      foldbr    vss   sg13_hv_nmos  w=30u   l=0.45u ng=3
+xmirl       foldbl    leftbot   vss       vss   sg13_hv_nmos  w=32u   l=0.5u  ng=4  ; up to 180 uA at 0.2 V saturation
+xmirr       foldbr    leftbot   vss       vss   sg13_hv_nmos  w=32u   l=0.5u  ng=4
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+xoutp       out       drivep    vdda      vdda  sg13_hv_pmos  w=44u   l=0.45u ng=4  ; 0.7 mA at 0.6 V drop, ss
+xoutn       out       driven    vss       vss   sg13_hv_nmos  w=28u   l=0.45u ng=4  ; 0.7 mA at 0.6 V, ss
+
+* ----------------------------------------------------------------------------
+* Compensation and decoupling
+* ----------------------------------------------------------------------------
+* Miller current returns through the cascodes (indirect compensation), which
+* keeps the gate nodes light and the output pole above the unity-gain
+* frequency with the decoupling capacitor in place.
+xcompresp   foldtr    compp     vss           rppd          w=1u    l=0.7u  b=0   ; 0.25 kohm, lifts the phase at the cascode pole
+xcompcapp   compp     out                     cap_cmim      w=20u   l=20u         ; 0.6 pF
+xcompresn   foldbr    compn     vss           rppd          w=1u    l=0.7u  b=0
+xcompcapn   compn     out                     cap_cmim      w=20u   l=20u         ; 0.6 pF
+
+* The series resistor damps the output resonance. The first 25 mV of a
+* fast 400 uA load step appear across it.
+xdecapres   out       decap     vss           rppd          w=10u   l=2u    b=0   ; 60 ohm damping
+xdecap      decap     vss                     cap_cmim      w=50u   l=50u         ; 3.75 pF
+
+* The bias gates are bypassed against the kick from the drive nodes.
+xbyppflt    vdda      pfloat                  cap_cmim      w=20u   l=20u         ; 0.6 pF
+xbypnflt    nfloat    vss                     cap_cmim      w=20u   l=20u         ; 0.6 pF
+xbyppcas    vdda      pcas                    cap_cmim      w=20u   l=20u         ; 0.6 pF
+xbypncas    ncas      vss                     cap_cmim      w=20u   l=20u         ; 0.6 pF
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xwireout    out       vss       cparasitic  c=12f   ; 60 um, output pair to decap and pin
+xwiredrvp   drivep    vss       cparasitic  c=8f    ; 40 um
+xwiredrvn   driven    vss       cparasitic  c=8f    ; 40 um
+xwirefoldp  foldtr    vss       cparasitic  c=6f    ; 30 um, to the Miller capacitor
+xwirefoldn  foldbr    vss       cparasitic  c=6f    ; 30 um
+xwireibias  ibias     vss       cparasitic  c=16f   ; 80 um along the source array
+xwireinp    inp       vss       cparasitic  c=10f   ; 50 um across both pairs
+xwireinn    inn       vss       cparasitic  c=10f   ; 50 um
+
+.ends replica_buffer
