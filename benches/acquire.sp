@@ -3,6 +3,7 @@
 * acquire.sp : frequency and phase acquisition in the customer's loop
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 

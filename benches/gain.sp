@@ -3,6 +3,7 @@
 * gain.sp : pump gain, dead zone and zero-error intercept
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .param phase = 0
 .option reltol=1e-4 method=gear

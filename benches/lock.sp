@@ -3,6 +3,7 @@
 * lock.sp : phase error in lock with a behavioural VCO
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 

@@ -3,6 +3,7 @@
 * noise.sp : on-time from a transient, then test-mode .noise
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 

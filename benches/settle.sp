@@ -5,6 +5,7 @@
 * The tester steps the code from 16 to 26 and must wait until the net
 * current is within half its 1 uA resolution of the settled value.
 .include $ROOT/netlist/pilotpump.sp
+.include $ROOT/benches/include/macro_nodeset.sp
 .option reltol=1e-4 method=gear
 .param change = 100u
 

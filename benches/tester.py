@@ -14,6 +14,7 @@ TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 TESTER_VDD = 3.3
 TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
+START_OFFSETS = (0.0, 0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -35,11 +36,11 @@ FIXTURE = """\
 .include {header}
 .include {netlist}
 .include {root}/netlist/pilotpump.sp
+.include {root}/benches/include/macro_nodeset.sp
 .option reltol=1e-4 method=gear
-.nodeset v(xdut.dummy)={vtune}
 
 vsupply  supply  0       {{vdd}}
-vtest    test    0       {{vdd}}
+vtest    test    supply  0
 rref     ref     0       50
 rdiv     div     0       50
 iiref    supply  iref    50u
@@ -112,17 +113,39 @@ class Session:
 
     def condition(self, vdd, temp):
         self.vdd = vdd
+        self.temp = temp
         self.run(f"alterparam vdd={vdd}")
         self.run("reset")
-        self.run(f"option temp={temp}")
+        self.run(f"option temp={TESTER_TEMP}")
 
     def set_code(self, code):
         for pin, level in trim_levels(code, self.vdd).items():
             self.run(f"alter v{pin} dc={level}")
 
     def net_ua(self):
-        self.run("op")
-        return 1e6 * self.value("i(vsense)")
+        """Net current at the operating point.
+
+        Each point is the last of a two-point DC sweep of temperature, so
+        that it starts from a converged solution nearby. From a zero start
+        some mismatch samples find no operating point, and which ones
+        depends on the starting temperature, so a failed sweep is retried
+        from a slightly different start."""
+        for offset in START_OFFSETS:
+            start = TESTER_TEMP + offset
+            if start == self.temp:
+                command = "op"
+            else:
+                command = f"dc temp {start} {self.temp} {self.temp - start}"
+            try:
+                self.run(command)
+            except SimulationError as error:
+                failure = error
+                continue
+            if command == "op":
+                return 1e6 * self.value("i(vsense)")
+            self.run("let net = i(vsense)[length(i(vsense))-1]")
+            return 1e6 * self.value("net")
+        raise failure
 
     def close(self):
         try:

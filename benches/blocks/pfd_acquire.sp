@@ -10,55 +10,80 @@ pfd behaviour with frequency error and without an initial reset
 * second div 3 % fast, so the phase error runs through more than one full
 * cycle (cycle slips) in the 40 reference periods. The third sees zero
 * error but never gets the test pulse, so it starts from whatever state the
-* operating point leaves in its flip-flops.
+* operating point leaves in its flip-flops. Each detector has its own 50 ohm
+* from the reference source, so the inputs do not load one another.
 .param tref=4.904214559n tedge=100p tfirst=1n
 .param tslow={tref/0.97} tfast={tref/1.03}
 
 vddd      vddd   0      {vdd}
-vload     vload  0      {vdd}
-vmid      mid    0      1.5
 vref      refs   0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
 vdivs     divss  0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tslow/2-tedge} {tslow})
 vdivf     divfs  0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tfast/2-tedge} {tfast})
 vdivc     divcs  0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
-rref      refs   ref    50
+rrefs     refs   refs_in 50
+rreff     refs   reff_in 50
+rrefc     refs   refc_in 50
 rdivs     divss  divs   50
 rdivf     divfs  divf   50
 rdivc     divcs  divc   50
 vtest     test   0      pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
 vcold     cold   0      0
 
-xslow vddd 0 ref divs test sup supb sdn sdnb pfd
-xfast vddd 0 ref divf test fup fupb fdn fdnb pfd
-xcold vddd 0 ref divc cold cup cupb cdn cdnb pfd
+xslow vddd 0 refs_in divs test sup supb sdn sdnb pfd
+xfast vddd 0 reff_in divf test fup fupb fdn fdnb pfd
+xcold vddd 0 refc_in divc cold cup cupb cdn cdnb pfd
 
 * ----------------------------------------------------------------------------
-* Switch-gate loads
+* Pump cores as the switch-gate loads
 * ----------------------------------------------------------------------------
-xls1      mid    sup    vload  vload  sg13_hv_pmos w=40u l=0.45u
-xls2      mid    supb   vload  vload  sg13_hv_pmos w=40u l=0.45u
-xls3      mid    sdn    0      0      sg13_hv_nmos w=16u l=0.45u
-xls4      mid    sdnb   0      0      sg13_hv_nmos w=16u l=0.45u
-xlf1      mid    fup    vload  vload  sg13_hv_pmos w=40u l=0.45u
-xlf2      mid    fupb   vload  vload  sg13_hv_pmos w=40u l=0.45u
-xlf3      mid    fdn    0      0      sg13_hv_nmos w=16u l=0.45u
-xlf4      mid    fdnb   0      0      sg13_hv_nmos w=16u l=0.45u
-xlc1      mid    cup    vload  vload  sg13_hv_pmos w=40u l=0.45u
-xlc2      mid    cupb   vload  vload  sg13_hv_pmos w=40u l=0.45u
-xlc3      mid    cdn    0      0      sg13_hv_nmos w=16u l=0.45u
-xlc4      mid    cdnb   0      0      sg13_hv_nmos w=16u l=0.45u
-xws1      sup    0      cparasitic c=10f
-xws2      supb   0      cparasitic c=10f
-xws3      sdn    0      cparasitic c=10f
-xws4      sdnb   0      cparasitic c=10f
-xwf1      fup    0      cparasitic c=10f
-xwf2      fupb   0      cparasitic c=10f
-xwf3      fdn    0      cparasitic c=10f
-xwf4      fdnb   0      cparasitic c=10f
-xwc1      cup    0      cparasitic c=10f
-xwc2      cupb   0      cparasitic c=10f
-xwc3      cdn    0      cparasitic c=10f
-xwc4      cdnb   0      cparasitic c=10f
+* Each detector drives its own pump core, biased as in the timing bench,
+* with both outputs held at 1.5 V.
+vdda      vdda   0      {vdd}
+vcpout    cpout  0      1.5
+vdummy    dummy  0      1.5
+
+iupref_s  spraw  0      50u
+idnref_s  vdda   snraw  50u
+ipcas_s   spcas  0      12.5u
+incas_s   vdda   sncas  12.5u
+rpgate_s  spraw  spgate 1meg
+cpgate_s  spgate vdda   60p
+rngate_s  snraw  sngate 1meg
+cngate_s  sngate 0      60p
+xcps vdda 0 sup supb sdn sdnb cpout dummy spraw spgate snraw sngate spcas sncas cp_core
+
+iupref_f  fpraw  0      50u
+idnref_f  vdda   fnraw  50u
+ipcas_f   fpcas  0      12.5u
+incas_f   vdda   fncas  12.5u
+rpgate_f  fpraw  fpgate 1meg
+cpgate_f  fpgate vdda   60p
+rngate_f  fnraw  fngate 1meg
+cngate_f  fngate 0      60p
+xcpf vdda 0 fup fupb fdn fdnb cpout dummy fpraw fpgate fnraw fngate fpcas fncas cp_core
+
+iupref_c  cpraw  0      50u
+idnref_c  vdda   cnraw  50u
+ipcas_c   cpcas  0      12.5u
+incas_c   vdda   cncas  12.5u
+rpgate_c  cpraw  cpgate 1meg
+cpgate_c  cpgate vdda   60p
+rngate_c  cnraw  cngate 1meg
+cngate_c  cngate 0      60p
+xcpc vdda 0 cup cupb cdn cdnb cpout dummy cpraw cpgate cnraw cngate cpcas cncas cp_core
+
+xws1      sup    0      cparasitic c=12f
+xws2      supb   0      cparasitic c=12f
+xws3      sdn    0      cparasitic c=12f
+xws4      sdnb   0      cparasitic c=12f
+xwf1      fup    0      cparasitic c=12f
+xwf2      fupb   0      cparasitic c=12f
+xwf3      fdn    0      cparasitic c=12f
+xwf4      fdnb   0      cparasitic c=12f
+xwc1      cup    0      cparasitic c=12f
+xwc2      cupb   0      cparasitic c=12f
+xwc3      cdn    0      cparasitic c=12f
+xwc4      cdnb   0      cparasitic c=12f
 
 .options method=gear reltol=1e-4
 .save v(vddd) v(supb) v(sdn) v(fupb) v(fdn) v(cupb) v(cdn)

@@ -9,8 +9,6 @@ pfd timing at zero phase error
 .param tref=4.904214559n tedge=100p tfirst=1n
 
 vddd      vddd   0      {vdd}
-vload     vload  0      {vdd}
-vmid      mid    0      1.5
 vref      refs   0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
 vdiv      divs   0      pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
 rref      refs   ref    50
@@ -23,18 +21,30 @@ vtest     test   0      pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
 xpfd vddd 0 ref div test up upb dn dnb pfd
 
 * ----------------------------------------------------------------------------
-* Switch-gate loads
+* Pump core as the switch-gate load
 * ----------------------------------------------------------------------------
-* The load pmos sources sit on their own source at vdd so that vddd carries
-* the pfd current alone.
-xlup      mid    up     vload  vload  sg13_hv_pmos w=40u l=0.45u
-xlupb     mid    upb    vload  vload  sg13_hv_pmos w=40u l=0.45u
-xldn      mid    dn     0      0      sg13_hv_nmos w=16u l=0.45u
-xldnb     mid    dnb    0      0      sg13_hv_nmos w=16u l=0.45u
-xwup      up     0      cparasitic c=10f
-xwupb     upb    0      cparasitic c=10f
-xwdn      dn     0      cparasitic c=10f
-xwdnb     dnb    0      cparasitic c=10f
+* The pump runs from its own supply so that vddd carries the pfd current
+* alone. Its reference legs get the bias currents of code 16, and the big
+* capacitors stand in for the quiet gate filters. Both outputs are held at
+* 1.5 V.
+vdda      vdda   0      {vdd}
+vcpout    cpout  0      1.5
+vdummy    dummy  0      1.5
+iupref    pgate_raw  0          50u
+idnref    vdda       ngate_raw  50u
+ipcas     pcas       0          12.5u
+incas     vdda       ncas       12.5u
+rpgate    pgate_raw  pgate      1meg
+cpgate    pgate      vdda       60p
+rngate    ngate_raw  ngate      1meg
+cngate    ngate      0          60p
+
+xcp vdda 0 up upb dn dnb cpout dummy pgate_raw pgate ngate_raw ngate pcas ncas cp_core
+
+xwup      up     0      cparasitic c=12f
+xwupb     upb    0      cparasitic c=12f
+xwdn      dn     0      cparasitic c=12f
+xwdnb     dnb    0      cparasitic c=12f
 
 .options method=gear reltol=1e-4
 .save v(vddd) i(vddd) i(vref) v(ref) v(up) v(upb) v(dn) v(dnb)

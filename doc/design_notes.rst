@@ -1,0 +1,147 @@
+.. ============================================================================
+.. design_notes.rst : departures from the plan and design failures
+.. ============================================================================
+
+======================
+pilotpump design notes
+======================
+
+1 Departures from the architecture
+==================================
+
+1.1 Reference legs in the pump core
+-----------------------------------
+
+The 50 uA reference leg of each 8:1 mirror (one source unit and its cascode)
+is placed in cp_core, in the same array as the eight output units. The
+architecture put these diodes in bias_gen, which is never drawn, so the
+mirrors could not have been laid out common-centroid. bias_gen now sinks the
+UP reference current from ``pgate_raw`` and runs the UP filter from it to
+``pgate``. trim_dac sources the DOWN reference current into ``ngate_raw``,
+and bias_gen runs the DOWN filter from it to ``ngate``.
+
+1.2 Cascode biases from diodes in the core
+------------------------------------------
+
+The cascode gates ``pcas`` and ``ncas`` are set by one diode each inside
+cp_core, fed with 12.5 uA from bias_gen. Each diode is sized so that its
+extra overdrive over the cascode leaves the sources 0.25 to 0.3 V, just above
+their saturation voltage, at every corner. Keeping the diodes beside the
+cascodes lets them track process and temperature.
+
+1.3 Trim DAC cascode pin
+------------------------
+
+bias_gen and trim_dac share one more pin than the architecture shows,
+``daccas``. bias_gen sinks 12.5 uA from it and trim_dac's PMOS stack there sets
+the gate of the DAC cascodes.
+
+1.4 Gate filters and the tester's wait
+--------------------------------------
+
+Each gate filter is an 18.2 Mohm rhigh resistor into eight 7.6 pF cmim
+capacitors, 68 pF with the source gates. C x RC is 4.5e-14 F s at the fast
+hot corner, where rhigh is 25 % low at bcs and a further 13 % low at 85 C,
+and 8.2e-14 F s at typical. The time constant is 1.24 ms at typical and
+1.97 ms at the slow cold corner, longer than the 0.7 ms that the architecture
+gives as an example. The production tester therefore waits 10 ms after every
+code change.
+
+The UP filter resistor has its body terminal on vdda, as it is drawn over an
+n-well tied to vdda. With the body on vss, its capacitance to substrate moved
+``pgate`` by 3.7 mV for every volt of supply rise after the bypass released.
+
+1.5 Bypass at power-up
+----------------------
+
+A switch across each filter resistor is held on at power-up. It is released
+97 us (typical) after a supply-ready detector, two PMOS diodes in series
+against a 75 % sink, finds the supply above 2.27 to 2.68 V. The delay comes
+from a 12.8 Mohm rhigh resistor into 7.6 pF of cmim and a Schmitt trigger.
+
+2 Design failures
+=================
+
+Each failure below was met in simulation while the first cut was built. The
+cause is given first, then the fix.
+
+2.1 cp_core
+-----------
+
+- PMOS cascode out of saturation at slow process, 3.0 V, 85 C and VTUNE
+  2.4 V. A 120/0.6 um cascode needed 0.33 V and had 0.2 V. The cascodes were
+  widened to 320/0.45 um (PMOS) and 160/0.45 um (NMOS) and the switches to
+  60 and 20 um, which leaves every device of both stacks in saturation there
+  with ideal biases.
+- Sources in triode with the first cascode-bias diodes (3 um PMOS, 2 um
+  NMOS): the NMOS source had 0.19 V against 0.19 V of saturation voltage.
+  The diodes were resized to 6.5 and 2.5 um.
+
+2.2 bias_gen and trim_dac
+-------------------------
+
+- The DAC cascode bias sat at 0.40 V at slow process, because the PMOS
+  cascodes in the vdda well gain about 0.5 V of source-gate voltage from body
+  effect. The DAC diode got its own cascode and the bias mirror runs at low
+  overdrive; ``daccas`` is now 0.84 V at slow process.
+- The first supply-ready detector tripped at about 1.3 V, on one PMOS
+  source-gate voltage. On a 1 ms ramp the bypass released at 1.6 V and the
+  net current was still 73 uA off at 2.5 ms.
+- The second detector, a cascoded sink against a 75 % threshold, tripped at
+  about 1.75 V, because such sinks keep 75 % of their current down to 0.4 V.
+  Two PMOS diodes in series now set the threshold at 2.27 to 2.68 V.
+- The UP filter resistor's capacitance to substrate pulled ``pgate`` after
+  the release (see 1.4). Its body terminal moved to vdda.
+- The Schmitt trigger drew 140 uA of crowbar current. Longer devices cut it
+  to about 12 uA.
+- A trim-step transient with 1 to 10 us edges stopped with "timestep too
+  small" at node iref. The bias bench uses 10 ns trim edges.
+
+2.3 replica_buffer
+------------------
+
+- Direct Miller compensation into the output gates gave 37 degrees and
+  8.7 ns of ringing, with the output and folding poles near the crossover.
+  The Miller current is returned through the cascodes.
+- Cascode compensation at 40 uA oscillated near 330 MHz after a step while
+  the AC phase margin read 70 degrees. The Miller current cut the cascodes
+  off. They now carry 140 uA, with a smaller Miller capacitor and a larger
+  decoupling capacitor.
+- At VTUNE 0.6 and 2.4 V only one input pair conducts, which halved the
+  bandwidth (recovery 6 to 10 ns). A current switch hands the tail from one
+  pair to the other, and both pairs run in weak inversion.
+- An output resonance left a ringing tail above 5 mV. A 60 ohm rppd resistor
+  damps the decoupling capacitor.
+- Bias nodes were kicked by 20 to 70 mV. 0.6 pF bypass capacitors hold them.
+- Input gm is 1.6 times higher cold than hot. A temperature-tracking tail was
+  tried and dropped, because the slow and fast resistor corners cancel its
+  benefit. The sizes balance hot recovery against cold phase margin.
+- The class-AB output current ranged from 140 to 340 uA and took the fast
+  corner at 2.4 V over its 0.8 mA budget. The class-AB stack densities were
+  matched, a 1/64 tracking sink was added, and seven source units a side are
+  used.
+- Top cascodes in triode at the fast corner and the tail source out of
+  saturation at slow process and 2.4 V. The output devices and bias diodes
+  were resized and the switch widened to 80 um.
+- The operating point fails in a few of the 54 loop cases without help.
+  Benches that hold the buffer use gear integration, reltol 1e-4 and a
+  nodeset on dummy; a DC sweep passes through those points cleanly.
+
+2.4 pfd
+-------
+
+- A transistor-dominated reset delay varied by a factor of 2.0 between slow
+  process at 3.0 V and 85 C and fast process at 3.6 V and -40 C, so the 250
+  to 450 ps window could not be met there. The delay now takes most of its
+  time from an rppd resistor into gate capacitance.
+- A three-PMOS set stack gave a 276 ps state-node rise and corner-dependent
+  width distortion. The set stack has two devices, and the flip-flops are
+  disarmed from the slow delay node so that the set stack is off before the
+  reset rises.
+- A transmission gate driving the final driver gave 130 to 230 ps edges and
+  crossings near half supply. Separate skewed drivers now produce the
+  make-before-break crossings.
+- The UP and DOWN on-time difference moved by up to 27 ps between slow and
+  fast process, because the UP driver sees the PMOS gate load and the DOWN
+  driver the NMOS gate load. The topology with the smallest drift (about
+  4 ps) was kept and centred.

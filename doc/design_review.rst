@@ -1,0 +1,129 @@
+.. ============================================================================
+.. design_review.rst : review findings and the runs that cover them
+.. ============================================================================
+
+=======================
+pilotpump design review
+=======================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below was shown with a failing case. The table gives the fix that
+the design took and the run that covers it. "signoff run" is the whole CI run
+of ``signoff/pilotpump.toml``; figures from it are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - A 20 pF, 400 kohm gate filter puts 16 nV/rtHz on each pump gate at
+       100 kHz, and the floor reads about -95 dBc/Hz.
+     - serious
+     - Each gate filter is an 18.2 Mohm rhigh resistor into 61 pF of cmim
+       plus the source gates. C x RC is 4.5e-14 F s at the fast hot corner
+       with bcs passives and 8.2e-14 F s at typical. A bypass switch across
+       each resistor is held on by a supply-ready detector and a 97 us
+       delay.
+     - noise bench at every corner, with each device's share, t_on, d, S_i
+       and the operating-point VTUNE; startup bench at every corner.
+   * - R2
+     - 20 fC of switching charge, 10 ps of pulse skew and a 2 % code-16 error
+       give 64 to 69 ps of static phase offset against the 50 ps lock row.
+     - serious
+     - Budgets of section 4.5 of the architecture. The pfd drivers are
+       aligned so that the UP and DOWN on-times at the switch gates agree
+       within 5 ps.
+     - gain bench (zero-error intercept) and lock bench (mean and peak phase
+       error) at every corner.
+   * - R3
+     - With only the filter on cpout, test mode leaves the sources to fight
+       and the operating point sits near a rail.
+     - serious
+     - Every test-mode bench (trim, range, noise, startup, settle) holds cpout
+       with a source through a 0 V sense source. Clocked benches set the
+       filter nodes with .ic. Noise is taken at 0.6, 1.5 and 2.4 V.
+     - noise bench prints the held VTUNE; startup bench runs at codes 14 and
+       18, whose net currents have opposite signs, and must give the same
+       figure.
+   * - R4
+     - A 3.8 % threshold-driven pre-trim error trimmed at 27 C returns as
+       3.4 uA at -40 C, and the residual reaches 4.9 uA against 4 uA.
+     - serious
+     - The 8:1 mirrors run from one iref diode, all bias mirrors at 0.43 to
+       0.47 V overdrive with L = 12 um, the pump sources at 240 to 300 um2 a
+       unit.
+     - trim bench, 30 mismatch samples at every corner, printing each
+       sample's pre-trim error, code and residual.
+   * - R5
+     - The noise budget was set at d = 0.07 while t_on may reach 450 ps.
+     - moderate
+     - Budget at each corner's own on-time.
+     - noise bench prints t_on, d, S_i and the floor together.
+   * - R6
+     - The simulation-time table contradicted its own rate.
+     - moderate
+     - Runs are priced from the measured rate, and the long benches start
+       first.
+     - CPU time of every bench and the measured rate, in section 5 of the
+       README.
+   * - R7
+     - Loop figures misstated (1.57 MHz and 39.6 degrees, not 1.8 MHz and
+       47 degrees).
+     - moderate
+     - The model computes the loop from the filter values.
+     - not built yet; listed in signoff/pending under ``model_bench``.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan and the specification, with nothing simulated,
+gave three more cases. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - S1
+     - The stacks were budgeted at slow process and cold, but saturation
+       voltage rises with temperature. At slow process, 3.0 V, 85 C and
+       VTUNE 2.4 V the PMOS stack has 0.6 V and the UP source may leave
+       saturation.
+     - serious
+     - The stacks were sized at slow process, 3.0 V and 85 C. A first sizing
+       left the PMOS cascode at 0.2 V against a 0.33 V saturation voltage
+       there, so the cascodes were widened and the switches enlarged. The
+       sources now sit 0.08 V above their saturation voltage at that point.
+     - project rows ``vtune_range_slow_hot`` and ``cp_noise_slow_hot`` (slow
+       process, 3.0 V, 85 C) in every signoff run.
+   * - S2
+     - The 50 uA reference diodes of the 8:1 mirrors sat in bias_gen, so
+       cp_core held only half of each mirror and could not be drawn
+       common-centroid.
+     - serious
+     - Both reference legs, with their cascodes, are in cp_core. Their gates
+       leave as pgate_raw and ngate_raw for the filters in bias_gen and come
+       back filtered as pgate and ngate.
+     - held by the netlist; the common-centroid layout of cp_core is not
+       built yet (``layout_cp_core`` in signoff/pending).
+   * - S3
+     - A trim code change reaches the pump through the slow gate filter, and
+       a tester that reads 0.5 ms later picks the wrong code.
+     - serious
+     - The production trim waits five time constants of the slowest filter
+       (10 ms) after every code change.
+     - settle bench steps the code from 16 to 26 in a transient at every
+       corner; project row ``trim_settle`` holds the settling time to the
+       tester's wait.
