@@ -27,12 +27,12 @@ xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilot
 * ----------------------------------------------------------------------------
 * Output: filter for the on-time run, tester source for .noise
 * ----------------------------------------------------------------------------
-* The two 1 mohm / 1e15 ohm links swap the filter for the held source
-* between the runs. The open link adds 4e-18 A/rtHz, far below the pump.
+* The two 1 ohm / 1 Gohm links swap the filter for the held source between
+* the runs. The open link adds 4e-15 A/rtHz, far below the pump's noise.
 vsense   cpout   sensed  0
-rfilter  sensed  pump    1m
+rfilter  sensed  pump    1
 xfilter  pump    zero    tune  customer_filter
-rhold    sensed  held    1e15
+rhold    sensed  held    1g
 vtune    held    0       dc 1.5 ac 1
 hsense   current 0       vsense 1
 .ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5
@@ -64,8 +64,8 @@ set duty = "$&d"
 * The last argument of noise keeps each device's contribution in the plot.
 save all
 alter vtest dc = $&supply
-alter rfilter = 1e15
-alter rhold = 1m
+alter rfilter = 1g
+alter rhold = 1
 set worst = -1000
 set worstvt = 0
 foreach millivolts 600 1500 2400
