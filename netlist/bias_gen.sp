@@ -67,13 +67,13 @@ xchargeinvp charge    readyb    vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u    
 xrdelay     charge    por       vss             rhigh  w=0.5u l=140u b=27       ; 12.8 Mohm, 97 us with xcdelay
 xcdelay     por       vss                       cap_cmim w=72u l=70u            ; 7.6 pF, one PCell
 
-* Schmitt trigger so that the slow ramp on por gives one clean edge
+* Stacked inverter with long devices on the slow ramp of por. It has no
+* hysteresis: a Schmitt trigger here folded the DC solution path, and gmin
+* stepping lost the operating point of the whole macro in some samples.
 xholdp1     holdp     por       vdda      vdda  sg13_hv_pmos  w=1u   l=10u       ; long, limits the crowbar current
 xholdp2     hold      por       holdp     vdda  sg13_hv_pmos  w=1u   l=10u       ; long, limits the crowbar current
 xholdn2     hold      por       holdn     vss   sg13_hv_nmos  w=1u   l=10u       ; long, limits the crowbar current
 xholdn1     holdn     por       vss       vss   sg13_hv_nmos  w=1u   l=10u       ; long, limits the crowbar current
-xholdfbp    holdp     hold      vss       vdda  sg13_hv_pmos  w=1u   l=4.5u      ; hysteresis, 2.2 times the input stack
-xholdfbn    holdn     hold      vdda      vss   sg13_hv_nmos  w=1u   l=4.5u      ; hysteresis, 2.2 times the input stack
 xholdbn     holdb     hold      vss       vss   sg13_hv_nmos  w=1u   l=0.45u     ; minimum
 xholdbp     holdb     hold      vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u     ; minimum
 

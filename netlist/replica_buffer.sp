@@ -32,7 +32,7 @@ xprepdiode  prep      prep      vdda      vdda  sg13_hv_pmos  w=1.5u  l=0.45u ng
 
 * The NMOS pair takes its current out of the summing branches, so the
 * stacks give up 1/64 of it to keep the output current flat over VTUNE.
-xflttrack   nfloat    steer     vss       vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1  ; 1/64 of the NMOS pair tail
+xflttrack   nfloat    steer     vss       vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1  ; 1/64 of the NMOS tail, 1/16 of xsteerdiode
 
 * ----------------------------------------------------------------------------
 * Input tail and current switch
@@ -42,18 +42,20 @@ xtail2      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng
 xtail3      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
 xtail4      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2
 
-* About 0.3 V above vdda/2 the switch hands the tail to the NMOS pair, so
-* the summed input gm stays nearly flat across VTUNE.
-xswitch     steer     steerref  ptail     vdda  sg13_hv_pmos  w=80u   l=2u    ng=8  ; long for a soft hand-over, 0.08 V tail margin at ss
+* Above about vdda/2 + 0.3 V the switch dumps the PMOS pair's tail, and a
+* quarter-size replica driven from inp alone hands the same share of its own
+* tail to the NMOS pair. Taking the NMOS tail from ptail instead lets a low
+* out starve the NMOS pair, which gives gmin stepping a false branch.
+xswitch     vss       steerref  ptail     vdda  sg13_hv_pmos  w=80u   l=2u    ng=8  ; long for a soft hand-over, 0.08 V tail margin at ss
+xreptail    reptail   ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2  ; 20 uA, a 10 uA replica starves under gmin stepping
+xreplica    vss       inp       reptail   vdda  sg13_hv_pmos  w=80u   l=0.5u  ng=4  ; quarter of the pair
+xrepswitch  steer     steerref  reptail   vdda  sg13_hv_pmos  w=20u   l=2u    ng=2  ; quarter of xswitch
 xrefupper   vdda      steerref  vss           rhigh         w=0.5u  l=102u  b=0   ; 300 kohm, vdda/2
 xreflower   steerref  vss       vss           rhigh         w=0.5u  l=102u  b=0
 xrefcap     steerref  vss                     cap_cmim      w=10u   l=10u         ; 0.15 pF, holds steerref
 
-xsteerd1    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; 1:1 mirror, 20 uA a unit
-xsteerd2    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
-xsteerd3    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
-xsteerd4    steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
-xsteerm1    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; copies the switched tail to the NMOS pair
+xsteerdiode steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; 20 uA unit
+xsteerm1    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; four units, 80 uA NMOS tail
 xsteerm2    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
 xsteerm3    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
 xsteerm4    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1
@@ -104,20 +106,29 @@ xoutp       out       drivep    vdda      vdda  sg13_hv_pmos  w=44u   l=0.45u ng
 xoutn       out       driven    vss       vss   sg13_hv_nmos  w=28u   l=0.45u ng=4  ; 0.7 mA at 0.6 V, ss
 
 * ----------------------------------------------------------------------------
-* Compensation and decoupling
+* Compensation
 * ----------------------------------------------------------------------------
 * Miller current returns through the cascodes (indirect compensation), which
 * keeps the gate nodes light and the output pole above the unity-gain
-* frequency with the decoupling capacitor in place.
-xcompresp   foldtr    compp     vss           rppd          w=1u    l=0.7u  b=0   ; 0.25 kohm, lifts the phase at the cascode pole
-xcompcapp   compp     out                     cap_cmim      w=20u   l=20u         ; 0.6 pF
-xcompresn   foldbr    compn     vss           rppd          w=1u    l=0.7u  b=0
-xcompcapn   compn     out                     cap_cmim      w=20u   l=20u         ; 0.6 pF
+* frequency with the holding capacitors in place.
+xcompresp   foldtr    compp     vss           rppd          w=1u    l=2.8u  b=0   ; 0.8 kohm, zero near the output pole
+xcompcapp   compp     out                     cap_cmim      w=25.8u l=25.8u       ; 1 pF, sets the unity-gain frequency
+xcompresn   foldbr    compn     vss           rppd          w=1u    l=2.8u  b=0
+xcompcapn   compn     out                     cap_cmim      w=25.8u l=25.8u
 
-* The series resistor damps the output resonance. The first 25 mV of a
-* fast 400 uA load step appear across it.
-xdecapres   out       decap     vss           rppd          w=10u   l=2u    b=0   ; 60 ohm damping
-xdecap      decap     vss                     cap_cmim      w=50u   l=50u         ; 3.75 pF
+* ----------------------------------------------------------------------------
+* Holding capacitors
+* ----------------------------------------------------------------------------
+* The plain array takes the switching edges and the start of each steered
+* step, and the damped array holds down the output resonance near 250 MHz.
+* Both return to vss. Returned to inp they track closer, but the buffer's
+* tracking lag then moves charge into the pump output, which the gain bench
+* reads as 5 % extra slope.
+xholdcap1   out       vss                     cap_cmim      w=63.2u l=63.2u       ; 6 pF each, 12 pF plain
+xholdcap2   out       vss                     cap_cmim      w=63.2u l=63.2u
+xdampres    out       damp      vss           rppd          w=10u   l=3.33u b=0   ; 90 ohm, near the array's impedance at resonance
+xdampcap1   damp      vss                     cap_cmim      w=57.7u l=57.7u       ; 5 pF each, 10 pF damped
+xdampcap2   damp      vss                     cap_cmim      w=57.7u l=57.7u
 
 * The bias gates are bypassed against the kick from the drive nodes.
 xbyppflt    vdda      pfloat                  cap_cmim      w=20u   l=20u         ; 0.6 pF
@@ -128,7 +139,7 @@ xbypncas    ncas      vss                     cap_cmim      w=20u   l=20u       
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-xwireout    out       vss       cparasitic  c=12f   ; 60 um, output pair to decap and pin
+xwireout    out       vss       cparasitic  c=24f   ; 120 um, output pair to the capacitor arrays and pin
 xwiredrvp   drivep    vss       cparasitic  c=8f    ; 40 um
 xwiredrvn   driven    vss       cparasitic  c=8f    ; 40 um
 xwirefoldp  foldtr    vss       cparasitic  c=6f    ; 30 um, to the Miller capacitor

@@ -35,16 +35,13 @@ vup     up       0        {load > 0 ? vdd : 0}
 vupb    upb      0        {load > 0 ? 0 : vdd}
 vdn     dn       0        {load < 0 ? vdd : 0}
 vdnb    dnb      0        {load < 0 ? 0 : vdd}
-xupout  cpout    upb   upsrc  vpump  sg13_hv_pmos  w=40u l=0.45u
-xupdum  out      up    upsrc  vpump  sg13_hv_pmos  w=40u l=0.45u
-xdnout  cpout    dn    dnsrc  0      sg13_hv_nmos  w=16u l=0.45u
-xdndum  out      dnb   dnsrc  0      sg13_hv_nmos  w=16u l=0.45u
+xupout  cpout    upb   upsrc  vpump  sg13_hv_pmos  w=60u l=0.45u ng=6
+xupdum  out      up    upsrc  vpump  sg13_hv_pmos  w=60u l=0.45u ng=6
+xdnout  cpout    dn    dnsrc  0      sg13_hv_nmos  w=20u l=0.45u ng=2
+xdndum  out      dnb   dnsrc  0      sg13_hv_nmos  w=20u l=0.45u ng=2
 xwire   out      0        cparasitic  c=20f   ; 100 um dummy route
 
-* The operating point at VTUNE 2.4 V can fail to converge at the default
-* tolerance, so the tolerance is tightened and out starts at vtune.
 .options method=gear reltol=1e-4
-.nodeset v(out)={vtune}
 
 .control
 op

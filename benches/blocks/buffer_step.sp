@@ -26,10 +26,10 @@ iup     vpump    upsrc    {icp}
 rup     vpump    upsrc    1meg
 idn     dnsrc    0        {icp}
 rdn     dnsrc    0        1meg
-xupout  cpout    vpump upsrc  vpump  sg13_hv_pmos  w=40u l=0.45u
-xupdum  out      0     upsrc  vpump  sg13_hv_pmos  w=40u l=0.45u
-xdnout  cpout    0     dnsrc  0      sg13_hv_nmos  w=16u l=0.45u
-xdndum  out      vpump dnsrc  0      sg13_hv_nmos  w=16u l=0.45u
+xupout  cpout    vpump upsrc  vpump  sg13_hv_pmos  w=60u l=0.45u ng=6
+xupdum  out      0     upsrc  vpump  sg13_hv_pmos  w=60u l=0.45u ng=6
+xdnout  cpout    0     dnsrc  0      sg13_hv_nmos  w=20u l=0.45u ng=2
+xdndum  out      vpump dnsrc  0      sg13_hv_nmos  w=20u l=0.45u ng=2
 xwire   out      0        cparasitic  c=20f   ; 100 um dummy route
 
 * Icp drawn from out (buffer sources), released, pushed in (buffer sinks),
@@ -37,10 +37,7 @@ xwire   out      0        cparasitic  c=20f   ; 100 um dummy route
 istep   out      0        pwl(0 0 2n 0 {2n+edge} {icp} 12n {icp} {12n+edge} 0
 +                             22n 0 {22n+edge} {-icp} 32n {-icp} {32n+edge} 0)
 
-* The operating point at VTUNE 2.4 V can fail to converge at the default
-* tolerance, so the tolerance is tightened and out starts at vtune.
 .options method=gear reltol=1e-4
-.nodeset v(out)={vtune}
 
 .control
 save v(out) v(cpout)
