@@ -29,15 +29,17 @@ xfilter  pump   zero  tune  customer_filter
 .ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5
 
 * ----------------------------------------------------------------------------
-* Six phase errors, average over cycles 5 to 15
+* Six phase errors, average over cycles 3 to 9
 * ----------------------------------------------------------------------------
-* Positive phase means the reference leads. A 1 ps step ceiling keeps the
-* integration error of the 120 fC pulses well under the 2 fC of a 5 ps point.
+* Positive phase means the reference leads. Cap the step at 3 ps: on the
+* difference between the 5 and 25 ps points at tt, 1 ps and 3 ps agree
+* within 0.2 %, and 5 ps reads 1 % high. Cycles 3 to 9 and 5 to 15 agree
+* within 0.01 uA at 5 and 25 ps.
 .control
 save i(vsense) v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb)
 let tref = 1/203.90625e6
-let start = 5*tref
-let stop = 15*tref
+let start = 3*tref
+let stop = 9*tref
 let phases = vector(6)
 let phases[0] = -500e-12
 let phases[1] = -25e-12
@@ -51,7 +53,7 @@ while run < 6
   let p = phases[run]
   alterparam phase = $&p
   reset
-  tran 1p $&stop 0 1p
+  tran 1p $&stop 0 3p
   meas tran charge integ i(vsense) from=$&start to=$&stop
   let average[run] = charge/(stop-start)
   if run = 5

@@ -6,6 +6,10 @@
 .include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
+* Give every node 10 Tohm to ground. Without it the initial operating point
+* with both clocks low finds a singular matrix at 3.0 V (ss and tt models);
+* the shunt draws under 0.4 pA from any node.
+.option rshunt=1e13
 
 vdda     vdda   0  {vdd}
 vddd     vddd   0  {vdd}
@@ -32,7 +36,10 @@ save v(error) v(tune) v(cpout)
 let tref = 1/203.90625e6
 let stop = 1.5e-6
 let start = stop-50*tref
-tran 5p $&stop
+* Cap the step at 20 ps. At tt, a 10 ps and a 20 ps cap give the same peak
+* and mean phase error within 0.01 ps, and the 20 ps run takes 10 CPU
+* minutes against more than 15 with the 5 ps default.
+tran 5p $&stop 0 20p
 meas tran peakhigh max v(error) from=$&start to=$&stop
 meas tran peaklow min v(error) from=$&start to=$&stop
 meas tran mean avg v(error) from=$&start to=$&stop

@@ -57,7 +57,25 @@ n-well tied to vdda. With the body on vss, its capacitance to substrate moved
 A switch across each filter resistor is held on at power-up. It is released
 97 us (typical) after a supply-ready detector, two PMOS diodes in series
 against a 75 % sink, finds the supply above 2.27 to 2.68 V. The delay comes
-from a 12.8 Mohm rhigh resistor into 7.6 pF of cmim and a Schmitt trigger.
+from a 12.8 Mohm rhigh resistor into 7.6 pF of cmim, followed by a stacked
+inverter of long devices.
+
+1.6 On-time and width difference
+--------------------------------
+
+The on-time at zero phase error runs longer than the architecture's window
+of 250 to 450 ps, so that the dead-zone rows hold (section 2.4). The noise
+bench of the signoff run gives the figures in the table below.
+
+ONTIME_TABLE
+
+The noise row holds at the longest on-time, because S_i there stays below
+the 2.16e-22 A^2/Hz that the architecture budgets at d = 0.092.
+
+The UP on-time at the switch gates is shorter than the DOWN on-time by the
+width difference of the table, against the 5 ps of the architecture's
+static-offset budget. The lock row, which that budget serves, holds with
+the mean phase errors of the README's results.
 
 2 Design failures
 =================
@@ -96,6 +114,10 @@ cause is given first, then the fix.
   to about 12 uA.
 - A trim-step transient with 1 to 10 us edges stopped with "timestep too
   small" at node iref. The bias bench uses 10 ns trim edges.
+- The Schmitt trigger on the delay node folded the DC solution path, and in
+  some mismatch samples gmin stepping lost the operating point of the whole
+  macro. Its feedback devices were removed, which leaves a stacked
+  inverter of long devices.
 
 2.3 replica_buffer
 ------------------
@@ -123,6 +145,15 @@ cause is given first, then the fix.
 - Top cascodes in triode at the fast corner and the tail source out of
   saturation at slow process and 2.4 V. The output devices and bias diodes
   were resized and the switch widened to 80 um.
+- With the NMOS pair's tail taken from the PMOS tail node, a low output
+  starved the NMOS pair, and gmin stepping from a zero start followed that
+  false branch. A quarter-size replica of the PMOS pair, driven from inp
+  alone and fed by its own 20 uA source, now hands the same share of its
+  tail to the NMOS pair. A 10 uA replica starved in the same way.
+- The 3.75 pF capacitor behind 60 ohm let dummy move at each steering step.
+  Dummy is now held by 12 pF of plain cmim and 10 pF behind 90 ohm, both to
+  vss. Returned to inp, the arrays tracked closer, but the buffer's lag then
+  moved charge into cpout, and the gain bench read 5 % more slope.
 - The operating point fails in a few of the 54 loop cases without help.
   Benches that hold the buffer use gear integration, reltol 1e-4 and a
   nodeset on dummy; a DC sweep passes through those points cleanly.
@@ -145,3 +176,46 @@ cause is given first, then the fix.
   fast process, because the UP driver sees the PMOS gate load and the DOWN
   driver the NMOS gate load. The topology with the smallest drift (about
   4 ps) was kept and centred.
+- Excess local gain near zero phase error, read by the dead-zone rows. The
+  first full gain run at typical gave a local slope 14.0 % (reference
+  leading) and 11.7 % (lagging) above the average slope, against 10 %.
+  Splitting the output current by switch showed the cause. While the
+  switch gates cross, the tail node of each steering pair rises by about
+  0.2 V and then discharges into cpout over some 100 ps, so the current
+  overshoots Icp early in every pulse. With a 340 ps on-time the pulses end
+  before that overshoot has decayed, and each extra picosecond of width
+  carries about 13 % more charge than Icp gives. Three attempts were made.
+
+  1. Reset copies of both flip-flops, so that the reset gate no longer loads
+     the state nodes, brought the excess from about 30 % to 15 %.
+  2. Larger holding capacitors on dummy (2 pF, then 12 pF plain and 10 pF
+     damped) brought it to 14.0 % and 11.7 %.
+  3. Faster final drivers (2 to 3.5 times wider) and drivers skewed for more
+     overlap at the crossing made it worse, 16 to 31 %, in a block deck of
+     pfd and cp_core with cpout and dummy held at 1.5 V (not kept). Sharper
+     gate edges raise the tail node further during the crossing.
+
+  The fix lengthens the reset delay resistor from 1.9 to 3.2 um, about
+  1.8 kohm, so that the overshoot has decayed before the pulses end. t_on
+  rises from 340 to 392 ps at typical. The cost in noise and the on-time
+  window are given in section 1.6.
+
+2.5 Benches
+-----------
+
+- The production tester's reads at a corner's own temperature sometimes
+  found no operating point from a cold start. Each read now starts from the
+  solution at 27 C and reaches its temperature by a DC temperature sweep.
+- The lock bench found no initial operating point at ss_3v0_m40c (and, in a
+  shorter run, at typical): with both clocks low the matrix went singular
+  and the transient fallback stopped with "timestep too small". A 10 Tohm
+  shunt on every node (rshunt) lets gmin stepping finish; it draws under
+  0.4 pA from any node.
+- The gain bench ran past its 30 minute time-out in CI at every corner. Its
+  six transients of 15 cycles with a 1 ps step took 28 minutes of CPU at
+  typical. A 3 ps step over cycles 3 to 9 gives the same 5 to 25 ps
+  difference within 0.2 % and takes about 6 minutes.
+- The lock bench took more than 15 CPU minutes at typical with ngspice's
+  default 5 ps step cap, above the architecture's 15 minute limit a run. A
+  20 ps cap gives the same peak and mean phase error within 0.01 ps and
+  takes about 10 minutes.

@@ -89,7 +89,7 @@ xmn_reset_test    reset_n3    test_b      vss         vss   sg13_hv_nmos w=24u  
 xmp_reset_up      reset_gate  rstate_up   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_dn      reset_gate  rstate_dn   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_test    reset_gate  test_b      vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
-xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=1.9u   b=0 $ about 1.1 kohm, sets t_on
+xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=3.2u   b=0 $ about 1.8 kohm, sets t_on
 xmn_reset_drv     reset       reset_delay vss         vss   sg13_hv_nmos w=7u     l=0.45u  $ input is the delay capacitance
 xmp_reset_drv     reset       reset_delay vddd        vddd  sg13_hv_pmos w=16.8u  l=0.45u  $ drives all four clear devices
 
