@@ -15,17 +15,18 @@ all: test
 # ============================================================================
 # Python environment
 # ============================================================================
-$(PYTHON): requirements.txt
+# Stamp file: the venv's python is a symlink, whose time is the system's.
+$(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
-	touch $(PYTHON)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-venv: $(PYTHON)
+venv: $(VENV)/.installed
 
 # ============================================================================
 # Main job: the macro locks in the customer's loop at typical
 # ============================================================================
-demo: $(PYTHON)
+demo: venv
 	signoff sim $(CONFIG) acquire --corner tt_3v3_27c
 	$(PYTHON) tools/plot_acquire.py build/signoff/pilotpump.sim.acquire/spec/acquire/tt_3v3_27c/acquire_waveform.txt doc/acquire_tt.png
 
@@ -38,7 +39,7 @@ $(BENCHES):
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: $(PYTHON)
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:

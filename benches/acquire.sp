@@ -40,7 +40,8 @@ let tref = 1/203.90625e6
 let window = 50*tref
 let cap = 5.25e-6
 stop when v(inside) > $&window
-tran 5p $&cap
+* Cap the step at 20 ps, as in the lock bench.
+tran 5p $&cap 0 20p
 let last = length(time)-1
 let reached = v(inside)[last]
 let finish = time[last]

@@ -64,10 +64,44 @@ inverter of long devices.
 --------------------------------
 
 The on-time at zero phase error runs longer than the architecture's window
-of 250 to 450 ps, so that the dead-zone rows hold (section 2.4). The noise
-bench of the signoff run gives the figures in the table below.
+of 250 to 450 ps at slow process and 85 C, so that the dead-zone rows hold
+at the fast corner (section 2.4). The noise bench of the signoff run of
+22 December 2026 (schematic) gives the figures in the table below, with
+S_i at the worst VTUNE, 0.6 V, at every corner.
 
-ONTIME_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_on (ps)
+     - d
+     - Width difference, UP less DOWN (ps)
+     - S_i at 100 kHz (A^2/Hz)
+     - Floor (dBc/Hz)
+   * - tt, 3.3 V, 27 C
+     - 392
+     - 0.080
+     - -9.4
+     - 1.55e-22
+     - -112.04
+   * - ss, 3.0 V, -40 C
+     - 425
+     - 0.087
+     - -5.1
+     - 1.36e-22
+     - -112.24
+   * - ff, 3.6 V, 85 C
+     - 368
+     - 0.075
+     - -13.4
+     - 1.71e-22
+     - -111.89
+   * - ss, 3.0 V, 85 C
+     - 508
+     - 0.104
+     - -0.0
+     - 1.69e-22
+     - -110.53
 
 The noise row holds at the longest on-time, because S_i there stays below
 the 2.16e-22 A^2/Hz that the architecture budgets at d = 0.092.
@@ -197,8 +231,10 @@ cause is given first, then the fix.
 
   The fix lengthens the reset delay resistor from 1.9 to 3.2 um, about
   1.8 kohm, so that the overshoot has decayed before the pulses end. t_on
-  rises from 340 to 392 ps at typical. The cost in noise and the on-time
-  window are given in section 1.6.
+  rises from 340 to 392 ps at typical. The signoff run of 22 December 2026
+  (schematic) reads 8.1 % and 6.3 % at tt, 6.8 % and 5.1 % at ss, and
+  9.3 % and 7.1 % at ff (leading and lagging). The cost in noise and the
+  on-time window are given in section 1.6.
 
 2.5 Benches
 -----------

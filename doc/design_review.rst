@@ -11,8 +11,9 @@ pilotpump design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was shown with a failing case. The table gives the fix that
-the design took and the run that covers it. "signoff run" is the whole CI run
-of ``signoff/pilotpump.toml``; figures from it are schematic figures.
+the design took and the run that covers it. Every figure below comes from
+the signoff run of ``signoff/pilotpump.toml`` of 22 December 2026 on the
+schematic netlists, the run that fills the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -33,16 +34,21 @@ of ``signoff/pilotpump.toml``; figures from it are schematic figures.
        each resistor is held on by a supply-ready detector and a 97 us
        delay.
      - noise bench at every corner, with each device's share, t_on, d, S_i
-       and the operating-point VTUNE; startup bench at every corner.
+       and the operating-point VTUNE. The floor is -112.04, -112.24 and
+       -111.89 dBc/Hz (tt, ss, ff) against -110. The eight DOWN source units
+       give 6.1 % each at tt. Startup bench at every corner: 30 to 88 us
+       against 2 ms.
    * - R2
      - 20 fC of switching charge, 10 ps of pulse skew and a 2 % code-16 error
        give 64 to 69 ps of static phase offset against the 50 ps lock row.
      - serious
-     - Budgets of section 4.5 of the architecture. The pfd drivers are
-       aligned so that the UP and DOWN on-times at the switch gates agree
-       within 5 ps.
-     - gain bench (zero-error intercept) and lock bench (mean and peak phase
-       error) at every corner.
+     - Budgets of section 4.5 of the architecture. The pfd drivers align
+       the UP and DOWN on-times at the switch gates within 9.4 ps at tt,
+       5.1 ps at ss and 13.4 ps at ff, above the 5 ps budget (see the design
+       notes, section 1.6).
+     - gain bench, zero-error intercept 9.9, 7.6 and 6.9 ps (tt, ss, ff).
+       Lock bench, mean phase error 9.4, 6.4 and 6.5 ps and peak 9.6, 6.6
+       and 6.7 ps, against 50 ps.
    * - R3
      - With only the filter on cpout, test mode leaves the sources to fight
        and the operating point sits near a rail.
@@ -50,9 +56,9 @@ of ``signoff/pilotpump.toml``; figures from it are schematic figures.
      - Every test-mode bench (trim, range, noise, startup, settle) holds cpout
        with a source through a 0 V sense source. Clocked benches set the
        filter nodes with .ic. Noise is taken at 0.6, 1.5 and 2.4 V.
-     - noise bench prints the held VTUNE; startup bench runs at codes 14 and
-       18, whose net currents have opposite signs, and must give the same
-       figure.
+     - noise bench prints the held VTUNE, 0.600 to 2.400 V at every corner.
+       Startup bench runs at codes 14 and 18, with net currents of +3.2 and
+       -4.8 uA at tt, and gives 52.6 us for both (ss 88.3, ff 30.2).
    * - R4
      - A 3.8 % threshold-driven pre-trim error trimmed at 27 C returns as
        3.4 uA at -40 C, and the residual reaches 4.9 uA against 4 uA.
@@ -61,18 +67,23 @@ of ``signoff/pilotpump.toml``; figures from it are schematic figures.
        0.47 V overdrive with L = 12 um, the pump sources at 240 to 300 um2 a
        unit.
      - trim bench, 30 mismatch samples at every corner, printing each
-       sample's pre-trim error, code and residual.
+       sample's pre-trim error, code and residual. Pre-trim errors span
+       -1.51 to +1.02 %, and the mean less and plus 3 sigma reaches -1.94
+       and +1.46 % at ss. The largest residual is
+       0.32 % at tt, 0.91 % at ss and 0.44 % at ff, against 1 %.
    * - R5
      - The noise budget was set at d = 0.07 while t_on may reach 450 ps.
      - moderate
      - Budget at each corner's own on-time.
-     - noise bench prints t_on, d, S_i and the floor together.
+     - noise bench prints t_on, d, S_i and the floor together. The longest
+       on-time, 508 ps (d = 0.104) at slow process, 3.0 V and 85 C, gives
+       -110.53 dBc/Hz.
    * - R6
      - The simulation-time table contradicted its own rate.
      - moderate
      - Runs are priced from the measured rate, and the long benches start
        first.
-     - CPU time of every bench and the measured rate, in section 5 of the
+     - run time of every bench and the measured rate, in section 6 of the
        README.
    * - R7
      - Loop figures misstated (1.57 MHz and 39.6 degrees, not 1.8 MHz and
@@ -107,7 +118,8 @@ gave three more cases. Each was checked by the shortest run that shows it.
        there, so the cascodes were widened and the switches enlarged. The
        sources now sit 0.08 V above their saturation voltage at that point.
      - project rows ``vtune_range_slow_hot`` and ``cp_noise_slow_hot`` (slow
-       process, 3.0 V, 85 C) in every signoff run.
+       process, 3.0 V, 85 C) in every signoff run: 0.38 % against 3 % and
+       -110.53 against -110 dBc/Hz.
    * - S2
      - The 50 uA reference diodes of the 8:1 mirrors sat in bias_gen, so
        cp_core held only half of each mirror and could not be drawn
@@ -126,4 +138,4 @@ gave three more cases. Each was checked by the shortest run that shows it.
        (10 ms) after every code change.
      - settle bench steps the code from 16 to 26 in a transient at every
        corner; project row ``trim_settle`` holds the settling time to the
-       tester's wait.
+       tester's wait: 4.62, 7.28 and 2.76 ms (tt, ss, ff) against 10 ms.

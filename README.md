@@ -35,9 +35,68 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 2 Results
 ---------
 
-RESULTS_TABLE
+The table below gives the worst figure of each row of the specification at
+each corner. Every figure comes from the signoff run of
+``signoff/pilotpump.toml`` of 22 December 2026 (the CI run) and is a
+schematic figure, simulated from the SPICE netlists with estimated wire
+loads and no layout extracted. Corners are tt at 3.3 V and 27 C, ss at
+3.0 V and -40 C with wcs passives, and ff at 3.6 V and 85 C with bcs
+passives.
 
-3 Running it
+| Row                                              | Limit            | tt      | ss      | ff      | Status  |
+|--------------------------------------------------|------------------|---------|---------|---------|---------|
+| trim residual, worst of 30 samples (%)           | at most 1        | 0.32    | 0.91    | 0.44    | met     |
+| pre-trim error, mean -/+ 3 sigma of 30 samples (%, stretch) | -8 to 7.5 | -1.79, 1.35 | -1.94, 1.46 | -1.74, 1.36 | met |
+| net current over VTUNE 0.6 to 2.4 V (%)          | at most 3        | 0.37    | 0.34    | 0.37    | met     |
+| gain slope (nA/ps)                               | 77.52 to 85.64   | 79.91   | 80.42   | 79.82   | met     |
+| local slope, reference leading (%)               | at most 10       | 8.10    | 6.84    | 9.30    | met     |
+| local slope, reference lagging (%)               | at most 10       | 6.27    | 5.08    | 7.09    | met     |
+| charge-pump noise floor (dBc/Hz)                 | at most -110     | -112.04 | -112.24 | -111.89 | met     |
+| buffer phase margin (degrees)                    | at least 60      | 76.4    | 76.5    | 71.7    | met     |
+| reference spur (dBc, model)                      | at most -75      |         |         |         | pending |
+| reference spur (dBc, model, stretch)             | at most -80      |         |         |         | pending |
+| model against transistors (uA, model)            | at most 2        |         |         |         | pending |
+| supply current (mA)                              | at most 4.5      | 2.59    |         |         | met     |
+| peak phase error in lock (ps)                    | at most 50       | 9.57    | 6.59    | 6.67    | met     |
+| acquisition from VTUNE 0.6 V (us)                | at most 5        | 0.97    |         |         | met     |
+| startup from a supply ramp (us)                  | at most 2000     | 52.6    | 88.3    | 30.2    | met     |
+
+The project adds three rows of its own, from a second review of the plan.
+
+| Row                                                   | Limit        | Figure  | Where                  |
+|-------------------------------------------------------|--------------|---------|------------------------|
+| net current settled after a code step 16 to 26 (ms)   | at most 10   | 7.28    | ss (tt 4.62, ff 2.76)  |
+| net current over VTUNE 0.6 to 2.4 V (%)               | at most 3    | 0.38    | ss, 3.0 V, 85 C        |
+| charge-pump noise floor (dBc/Hz)                      | at most -110 | -110.53 | ss, 3.0 V, 85 C        |
+
+The verdict of that run is SIGNOFF OPEN. The rows of the error and noise
+model, the layouts of cp_core and trim_dac and two planted faults are not
+built yet, and ``signoff/pending`` lists them. The mean phase error in lock
+is 9.4, 6.4 and 6.5 ps (tt, ss, ff), and the gain bench's zero-error
+intercept is 9.9, 7.6 and 6.9 ps.
+
+![Acquisition at typical](doc/acquire_tt.png)
+
+The plot above is left by ``make demo``: VTUNE and the phase error of the
+acquire bench at tt, on the schematic.
+
+3 Production trim
+-----------------
+
+The trim sets the 5-bit DOWN code once, on the tester, in test mode. Test
+mode holds UP and DOWN on together, the tester holds cpout at 1.5 V and
+reads the net current there with 1 uA resolution, at 3.3 V and 27 C. The
+procedure in ``pilotpump/trim.py`` reads code 16, predicts the code from
+the nominal step of 2 uA (0.5 % of Icp), reads that code and its two
+neighbours and keeps the smallest reading. It needs at most four reads. A
+die whose best code is 0 or 31 with more than one step left is rejected
+with a message, and never clipped into a pass.
+
+Every code change reaches the pump through the DOWN gate filter, whose time
+constant is 1.97 ms at the slow cold corner. The tester therefore waits
+10 ms, five time constants, after every code change before it reads.
+
+4 Running it
 ------------
 
 The main job simulates the macro locking in the customer's loop at typical,
@@ -54,7 +113,7 @@ The tests of the production trim and of the bench measurements::
 (acquire, lock, gain, trim, range, startup, settle, noise, supply,
 stability), and ``make signoff`` runs the whole sign-off.
 
-4 Sign-off
+5 Sign-off
 ----------
 
 The project needs the ``signoff`` tool, installed on the machine, as its
@@ -66,7 +125,20 @@ also needs ngspice and the IHP SG13G2 kit under ``$PDK_ROOT``. Python
 packages (pytest, NumPy, Matplotlib) are installed from PyPI into
 ``build/venv`` by ``.ci/run``.
 
-5 Simulation time
+6 Simulation time
 -----------------
 
-CPU_TABLE
+Each bench run is one ngspice thread. The table below gives the run time of
+each bench, summed over its corners and samples, in the signoff run of
+22 December 2026 with eight runs on eight cores. A run's time is taken from
+the times of the files in its folder, from its netlist to its log.
+
+| Bench     | Runs | Run time (min) | Longest run (min) |
+|-----------|------|----------------|-------------------|
+CPU_ROWS
+
+The measured rate of a transient of the whole macro at tt is 30 s per 15
+reference cycles with a 20 ps step cap (lock bench, 306 cycles in 607 s),
+and 97 s per 15 cycles with the 3 ps cap of the gain bench (54 cycles in
+349 s). Both are above the 20 s per 15 cycles that the architecture
+planned. The whole run takes about 23 minutes on eight cores.
