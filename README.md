@@ -123,7 +123,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in ``signoff/pending``, which CI prints. The project
 also needs ngspice and the IHP SG13G2 kit under ``$PDK_ROOT``. Python
 packages (pytest, NumPy, Matplotlib) are installed from PyPI into
-``build/venv`` by ``.ci/run``.
+``build/venv`` by ``make venv``, which ``make test`` and ``make demo`` call.
 
 6 Simulation time
 -----------------
@@ -135,10 +135,21 @@ the times of the files in its folder, from its netlist to its log.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
-CPU_ROWS
+| acquire   | 1    | 10.0           | 10.0              |
+| lock      | 3    | 32.8           | 11.1              |
+| gain      | 3    | 20.1           | 7.8               |
+| trim      | 90   | 25.1           | 3.3               |
+| noise     | 4    | 5.9            | 1.8               |
+| range     | 4    | 2.8            | 0.8               |
+| supply    | 1    | 2.3            | 2.3               |
+| stability | 3    | 1.9            | 0.7               |
+| startup   | 3    | 0.9            | 0.3               |
+| settle    | 3    | 0.4            | 0.2               |
+| all       | 115  | 102.1          |                   |
 
-The measured rate of a transient of the whole macro at tt is 30 s per 15
-reference cycles with a 20 ps step cap (lock bench, 306 cycles in 607 s),
-and 97 s per 15 cycles with the 3 ps cap of the gain bench (54 cycles in
-349 s). Both are above the 20 s per 15 cycles that the architecture
-planned. The whole run takes about 23 minutes on eight cores.
+The measured rate of a transient of the whole macro at tt is 33 s per 15
+reference cycles with a 20 ps step cap (lock bench, 306 cycles in 664 s),
+and 104 s per 15 cycles with the 3 ps cap of the gain bench (54 cycles in
+376 s). Both are above the 20 s per 15 cycles that the architecture
+planned. The planted fault reruns the range bench at every corner in a
+further 95 s. The whole CI run took 18 minutes on eight cores.
