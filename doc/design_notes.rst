@@ -188,9 +188,10 @@ cause is given first, then the fix.
   Dummy is now held by 12 pF of plain cmim and 10 pF behind 90 ohm, both to
   vss. Returned to inp, the arrays tracked closer, but the buffer's lag then
   moved charge into cpout, and the gain bench read 5 % more slope.
-- The operating point fails in a few of the 54 loop cases without help.
-  Benches that hold the buffer use gear integration, reltol 1e-4 and a
-  nodeset on dummy; a DC sweep passes through those points cleanly.
+- The operating point failed in a few of 54 loop cases of the first cut
+  without a nodeset on dummy. The replica tail above removed the false
+  branch behind those failures. The macro benches still start dummy at
+  1.5 V with a nodeset.
 
 2.4 pfd
 -------
@@ -244,9 +245,18 @@ cause is given first, then the fix.
   solution at 27 C and reaches its temperature by a DC temperature sweep.
 - The lock bench found no initial operating point at ss_3v0_m40c (and, in a
   shorter run, at typical): with both clocks low the matrix went singular
-  and the transient fallback stopped with "timestep too small". A 10 Tohm
-  shunt on every node (rshunt) lets gmin stepping finish; it draws under
-  0.4 pA from any node.
+  and the transient fallback stopped with "timestep too small". No single
+  floating node is to blame: 10 Tohm shunts on the nodes of any one of pfd,
+  cp_core or replica_buffer let gmin stepping finish, and shunts on the two
+  open nodes of the reset stack alone did not. The lock bench therefore
+  puts a 10 Tohm shunt on every node (rshunt), which draws under 0.4 pA
+  from any node. The acquire and gain benches find their operating points
+  without it.
+- The first cut kept block decks under benches/blocks. They ran only under
+  a local harness that set the supply and the models, and the buffer loop,
+  pfd gain, pfd acquisition and bias startup decks measured what the
+  stability, gain, acquire and startup benches measure on the macro. They
+  were removed.
 - The gain bench ran past its 30 minute time-out in CI at every corner. Its
   six transients of 15 cycles with a 1 ps step took 28 minutes of CPU at
   typical. A 3 ps step over cycles 3 to 9 gives the same 5 to 25 ps
