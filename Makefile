@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := acquire lock gain trim range startup settle noise supply stability
 
-.PHONY: all demo test signoff venv $(BENCHES)
+.PHONY: all demo test signoff venv layout $(BENCHES)
 
 all: test
 
@@ -35,6 +35,18 @@ demo: venv
 # ============================================================================
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ============================================================================
+# Layout of the drawn cells
+# ============================================================================
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN        := cp_core trim_dac
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 # ============================================================================
 # Tests and sign-off

@@ -37,7 +37,10 @@ FIXTURE = """\
 .include {netlist}
 .include {root}/netlist/pilotpump.sp
 .include {root}/benches/include/macro_nodeset.sp
-.option reltol=1e-4 method=gear
+* Tight absolute tolerances: with the defaults, a temperature step left the
+* filtered gates 1 mV short of the solution behind their 18 Mohm resistors,
+* which read as 5 uA of net current.
+.option reltol=1e-4 abstol=1e-15 vntol=1e-9 method=gear
 
 vsupply  supply  0       {{vdd}}
 vtest    test    supply  0
