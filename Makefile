@@ -6,9 +6,9 @@ CONFIG  := signoff/pilotpump.toml
 CORNER  ?= tt_3v3_27c
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := acquire lock gain trim range startup settle noise supply stability
+BENCHES := acquire lock gain trim range startup settle noise supply stability offset
 
-.PHONY: all demo test signoff venv layout $(BENCHES)
+.PHONY: all demo test signoff venv layout crossings mismatch $(BENCHES)
 
 all: test
 
@@ -47,6 +47,26 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
+
+# ============================================================================
+# Crossings and long mismatch runs, outside CI
+# ============================================================================
+# Each block's shortest bench: noise (pfd), range (cp_core, trim_dac),
+# stability and offset (replica_buffer), startup (bias_gen).
+CROSSINGS := benches/crossings/crossings.toml
+SHORTEST  := noise range stability offset startup
+JOBS      ?= 4
+
+crossings:
+	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at vdd=3.0 --samples 5 -j $(JOBS) --out build/crossings/ff_3v0_85c
+	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at temp=-40 --samples 5 -j $(JOBS) --out build/crossings/ff_3v6_m40c
+	signoff sim $(CONFIG) $(SHORTEST) --corner ss_3v0_m40c --at vdd=3.6 --at temp=85 --samples 5 -j $(JOBS) --out build/crossings/ss_3v6_85c
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 5 -j $(JOBS) --out build/crossings/ss_bcs
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 5 -j $(JOBS) --out build/crossings/ff_wcs
+
+mismatch:
+	signoff sim $(CONFIG) trim range --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/samples_200
+	signoff sim $(CONFIG) trim range --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/seed_2
 
 # ============================================================================
 # Tests and sign-off

@@ -7,19 +7,9 @@
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 
-vdda     vdda   0  {vdd}
-vddd     vddd   0  {vdd}
-iiref    vdda   iref  50u
-riref    vdda   iref  10meg
-vtest    test   0  0
-vtrim4   trim4  0  {vdd}
-vtrim3   trim3  0  0
-vtrim2   trim2  0  0
-vtrim1   trim1  0  0
-vtrim0   trim0  0  0
+.include $ROOT/benches/include/macro_fixture.sp
 xref     ref    reference_by_phase
 xvco     tune   theta  div  vco_by64
-xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 vsense   cpout  pump  0
 xfilter  pump   zero  tune  customer_filter
 .ic v(pump)=0.6 v(zero)=0.6 v(tune)=0.6 v(theta)=0 v(inside)=0

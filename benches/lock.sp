@@ -6,24 +6,15 @@
 .include $ROOT/benches/include/macro_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
-* Give every node 10 Tohm to ground. Without it the initial operating point
-* with both clocks low finds a singular matrix at 3.0 V (ss and tt models);
-* the shunt draws under 0.4 pA from any node.
-.option rshunt=1e13
+* Start both phase-detector latches cleared. With both clocks low each state
+* node is held only by its keeper, and Newton from a zero start sits
+* between the two stable states and fails at 3.0 V.
+.nodeset v(xdut.xpfd.state_up)=0 v(xdut.xpfd.rstate_up)=0 v(xdut.xpfd.state_up_b)={vdd}
+.nodeset v(xdut.xpfd.state_dn)=0 v(xdut.xpfd.rstate_dn)=0 v(xdut.xpfd.state_dn_b)={vdd}
 
-vdda     vdda   0  {vdd}
-vddd     vddd   0  {vdd}
-iiref    vdda   iref  50u
-riref    vdda   iref  10meg
-vtest    test   0  0
-vtrim4   trim4  0  {vdd}
-vtrim3   trim3  0  0
-vtrim2   trim2  0  0
-vtrim1   trim1  0  0
-vtrim0   trim0  0  0
+.include $ROOT/benches/include/macro_fixture.sp
 xref     ref    reference_by_phase
 xvco     tune   theta  div  vco_by64
-xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 vsense   cpout  pump  0
 xfilter  pump   zero  tune  customer_filter
 .ic v(pump)=1.6 v(zero)=1.6 v(tune)=1.6 v(theta)=0

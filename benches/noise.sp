@@ -10,19 +10,9 @@
 * ----------------------------------------------------------------------------
 * Macro, code 16
 * ----------------------------------------------------------------------------
-vdda     vdda   0  {vdd}
-vddd     vddd   0  {vdd}
-iiref    vdda   iref  50u
-riref    vdda   iref  10meg
-vtest    test   0  0
-vtrim4   trim4  0  {vdd}
-vtrim3   trim3  0  0
-vtrim2   trim2  0  0
-vtrim1   trim1  0  0
-vtrim0   trim0  0  0
+.include $ROOT/benches/include/macro_fixture.sp
 xref     ref    clock_50ohm  delay=0
 xdiv     div    clock_50ohm  delay=0
-xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 
 * ----------------------------------------------------------------------------
 * Output: filter for the on-time run, tester source for .noise

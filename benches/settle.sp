@@ -7,20 +7,13 @@
 .include $ROOT/netlist/pilotpump.sp
 .include $ROOT/benches/include/macro_nodeset.sp
 .option reltol=1e-4 method=gear
-.param change = 100u
 
-vsupply  supply  0       {vdd}
-iiref    supply  iref    50u
-riref    supply  iref    10meg
-vtest    test    0       {vdd}
-vtrim4   trim4   0       {vdd}
-vtrim3   trim3   0       pwl(0 0 {change} 0 {change+10n} {vdd})
-vtrim2   trim2   0       0
-vtrim1   trim1   0       pwl(0 0 {change} 0 {change+10n} {vdd})
-vtrim0   trim0   0       0
+.include $ROOT/benches/include/macro_fixture.sp
+.param test_on = 1
+.param new_code = 26
+.param change = 100u
 rref     ref     0       50
 rdiv     div     0       50
-xdut     supply supply 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 vsense   cpout   held    0
 vtune    held    0       1.5
 

@@ -6,29 +6,23 @@
 * not depend on the sign, which shows that the held output does not run to
 * a rail.
 .include $ROOT/netlist/pilotpump.sp
-.param code = 14
 .option reltol=1e-4 method=gear
 
 * ----------------------------------------------------------------------------
 * Supply ramp, bias and pins follow it
 * ----------------------------------------------------------------------------
-vsupply  supply  0       pwl(0 0 1u {vdd})
-iiref    supply  iref    pwl(0 0 1u 50u)
-riref    supply  iref    10meg
-btest    test    0       v=v(supply)
-btrim4   trim4   0       v=v(supply)*(floor(code/16)-2*floor(code/32))
-btrim3   trim3   0       v=v(supply)*(floor(code/8)-2*floor(code/16))
-btrim2   trim2   0       v=v(supply)*(floor(code/4)-2*floor(code/8))
-btrim1   trim1   0       v=v(supply)*(floor(code/2)-2*floor(code/4))
-btrim0   trim0   0       v=v(supply)*(code-2*floor(code/2))
+.include $ROOT/benches/include/macro_fixture.sp
+.param test_on = 1
+.param rise_from = 0
+.param ramp = 1u
+.param code = 14
 rref     ref     0       50
 rdiv     div     0       50
-xdut     supply supply 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 vsense   cpout   held    0
 vtune    held    0       1.5
 
 .control
-save i(vsupply) i(vsense) v(xdut.dummy)
+save i(vdda) i(vddd) i(vsense) v(xdut.dummy)
 let stop = 2.5e-3
 let band = 4e-6
 set worst = 0
@@ -37,7 +31,8 @@ foreach code 14 18
   reset
   tran 100n $&stop 0 2u uic
   let last = length(time)-1
-  let supplyerror = abs(i(vsupply)-i(vsupply)[last])
+  let supply = i(vdda)+i(vddd)
+  let supplyerror = abs(supply-supply[last])
   let neterror = abs(i(vsense)-i(vsense)[last])
   let buffererror = abs(v(xdut.dummy)-1.5)
   meas tran tsupply when supplyerror=band cross=last

@@ -9,19 +9,9 @@
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 
-vdda     vdda   0  {vdd}
-vddd     vddd   0  {vdd}
-iiref    vdda   iref  50u
-riref    vdda   iref  10meg
-vtest    test   0  0
-vtrim4   trim4  0  {vdd}
-vtrim3   trim3  0  0
-vtrim2   trim2  0  0
-vtrim1   trim1  0  0
-vtrim0   trim0  0  0
+.include $ROOT/benches/include/macro_fixture.sp
 xref     ref    clock_50ohm  delay=0
 xdiv     div    clock_50ohm  delay=0
-xdut     vdda vddd 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 vsense   cpout  pump  0
 xfilter  pump   zero  tune  customer_filter
 .ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5

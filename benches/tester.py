@@ -15,6 +15,7 @@ TESTER_VDD = 3.3
 TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
 START_OFFSETS = (0.0, 0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
+FINE_STEP = 1.0
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -42,16 +43,12 @@ FIXTURE = """\
 * which read as 5 uA of net current.
 .option reltol=1e-4 abstol=1e-15 vntol=1e-9 method=gear
 
-vsupply  supply  0       {{vdd}}
-vtest    test    supply  0
+.include {root}/benches/include/macro_fixture.sp
+.param test_on = 1
 rref     ref     0       50
 rdiv     div     0       50
-iiref    supply  iref    50u
-riref    supply  iref    10meg
 vsense   cpout   held    0
 vtune    held    0       {vtune}
-{trim_sources}
-xdut supply supply 0 ref div test trim4 trim3 trim2 trim1 trim0 iref cpout pilotpump
 .end
 """
 
@@ -80,10 +77,9 @@ class Session:
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(spiceinit())
         deck = self.workdir / "tester.sp"
-        sources = "\n".join(f"v{pin:<7} {pin:<7} 0       0" for pin in TRIM_PINS)
         deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
                                        netlist=os.environ["SIGNOFF_NETLIST"],
-                                       root=ROOT, vtune=vtune, trim_sources=sources))
+                                       root=ROOT, vtune=vtune))
         self.log = open(self.workdir / "tester.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.workdir,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -146,9 +142,49 @@ class Session:
                 continue
             if command == "op":
                 return 1e6 * self.value("i(vsense)")
-            self.run("let net = i(vsense)[length(i(vsense))-1]")
-            return 1e6 * self.value("net")
+            return self.last_point_ua()
         raise failure
+
+    def net_ua_fine(self):
+        """Net current reached the second way, by 1 C steps.
+
+        The sweep runs from 27 C to the corner, or down to 27 C from 37 C
+        for a tester point. Agreement with net_ua shows that the point is
+        converged and not one of two solutions."""
+        start = TESTER_TEMP if self.temp != TESTER_TEMP else TESTER_TEMP + 10
+        step = FINE_STEP if self.temp > start else -FINE_STEP
+        self.run(f"dc temp {start} {self.temp} {step}")
+        return self.last_point_ua()
+
+    def vtune_sweep(self, points):
+        """Net current over VTUNE at the present code and condition.
+
+        Each sweep starts from the converged point at the tester's VTUNE
+        and runs outward, one continuation sweep each way."""
+        self.run(f"alter vtune dc={TESTER_VTUNE}")
+        self.net_ua()
+        self.run(f"option temp={self.temp}")
+        step = points[1] - points[0]
+        results = []
+        for stop, direction in ((max(points), 1), (min(points), -1)):
+            self.run(f"dc vtune {TESTER_VTUNE} {stop} {direction * step}")
+            self.run("let net = 1e6*i(vsense)")
+            self.run("let tune = v(held)")
+            count = int(self.value("length(net)"))
+            for index in range(count):
+                vtune = self.value(f"tune[{index}]")
+                results.append((self.value(f"net[{index}]"), vtune))
+        self.run(f"option temp={TESTER_TEMP}")
+        return sorted(set(results), key=lambda item: item[1])
+
+    def last_point_mv(self, node):
+        """Voltage of node against cpout at the last point, in mV."""
+        self.run(f"let node = v({node})[length(v({node}))-1] - v(cpout)[length(v(cpout))-1]")
+        return 1e3 * self.value("node")
+
+    def last_point_ua(self):
+        self.run("let net = i(vsense)[length(i(vsense))-1]")
+        return 1e6 * self.value("net")
 
     def close(self):
         try:

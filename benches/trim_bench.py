@@ -12,13 +12,50 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from pilotpump import trim                      # noqa: E402
-from tester import ICP_UA, Session, Tester      # noqa: E402
+from tester import ICP_UA, TESTER_TEMP, TESTER_VDD, Session, Tester  # noqa: E402
 
 RANGE_VTUNE = [0.6 + 0.1 * step for step in range(19)]
+NEIGHBOURS  = 2
+
+
 
 
 def percent(current_ua):
     return 100.0 * current_ua / ICP_UA
+
+
+def codes_at_corner(session, code, pretrim_ua):
+    """Net current at the codes around the trimmed one, against the DAC law.
+
+    A code whose current departs from the code-16 error plus its nominal
+    steps by more than half a step is a DAC fault, not bad luck."""
+    worst_steps = 0.0
+    lowest = max(trim.LOWEST_CODE, code - NEIGHBOURS)
+    highest = min(trim.HIGHEST_CODE, code + NEIGHBOURS)
+    for other in range(lowest, highest + 1):
+        session.set_code(other)
+        net_ua = session.net_ua()
+        law_ua = pretrim_ua - trim.STEP_UA * (other - trim.NOMINAL_CODE)
+        departure = (net_ua - law_ua) / trim.STEP_UA
+        flag = "  off the DAC law" if abs(departure) > 0.5 else ""
+        print(f"# code {other:2d}  net {net_ua:+8.3f} uA  law {law_ua:+8.3f} uA  "
+              f"departure {departure:+.2f} step{flag}")
+        worst_steps = max(worst_steps, abs(departure))
+    print(f"dac_departure_steps = {worst_steps:.3f}")
+
+
+def reach_difference(session, points):
+    """Largest difference between the two ways of reaching a point."""
+    worst_ua = 0.0
+    for condition, code in points:
+        session.condition(*condition)
+        session.set_code(code)
+        swept_ua = session.net_ua()
+        fine_ua = session.net_ua_fine()
+        print(f"# {condition[0]} V {condition[1]} C  code {code:2d}  "
+              f"first way {swept_ua:+.4f} uA  1 C steps {fine_ua:+.4f} uA")
+        worst_ua = max(worst_ua, abs(swept_ua - fine_ua))
+    print(f"reach_difference_ua = {worst_ua:.5f}")
 
 
 def main():
@@ -42,15 +79,21 @@ def main():
     code = result.code
 
     # corner conditions
-    session.condition(corner_vdd, corner_temp)
+    tester_point = (TESTER_VDD, TESTER_TEMP)
+    corner = (corner_vdd, corner_temp)
+    session.condition(*corner)
     session.set_code(trim.NOMINAL_CODE)
     pretrim_ua = session.net_ua()
-    session.set_code(code)
 
     print(f"code = {code}")
     print(f"rejected = {rejected}")
     print(f"tester_reads = {tester.reads}")
     print(f"tester_pretrim_ua = {result.pretrim_ua:.0f}")
+    print(f"# corner {corner_vdd} V {corner_temp} C, VTUNE 1.5 V, pre-trim {pretrim_ua:+.3f} uA")
+    codes_at_corner(session, code, pretrim_ua)
+    reach_difference(session, [(tester_point, each) for each in sorted({trim.NOMINAL_CODE, code})] +
+                              [(corner, each) for each in sorted({trim.NOMINAL_CODE, code})])
+    session.set_code(code)
 
     if mode == "trim":
         residual_ua = session.net_ua()
@@ -59,9 +102,7 @@ def main():
         print(f"residual_pct = {abs(percent(residual_ua)):.4f}")
     else:
         worst_ua = 0.0
-        for vtune in RANGE_VTUNE:
-            session.run(f"alter vtune dc={vtune:.2f}")
-            net_ua = session.net_ua()
+        for net_ua, vtune in session.vtune_sweep(RANGE_VTUNE):
             print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA")
             worst_ua = max(worst_ua, abs(net_ua))
         print(f"net_max_ua = {worst_ua:.4f}")

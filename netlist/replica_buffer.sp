@@ -63,8 +63,8 @@ xsteerm4    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng
 * ----------------------------------------------------------------------------
 * Input pairs
 * ----------------------------------------------------------------------------
-xinn1       foldtr    inp       ntail     vss   sg13_hv_nmos  w=40u   l=0.5u  ng=4  ; weak inversion, gm/Id 17 at 40 uA
-xinn2       foldtl    inn       ntail     vss   sg13_hv_nmos  w=40u   l=0.5u  ng=4
+xinn1       foldtr    inp       ntail     vss   sg13_hv_nmos  w=80u   l=1u    ng=8  ; weak inversion, gm/Id 17 at 40 uA, 80 um2 for offset
+xinn2       foldtl    inn       ntail     vss   sg13_hv_nmos  w=80u   l=1u    ng=8
 xinp1       foldbr    inp       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8  ; weak inversion, gm/Id 16, near the NMOS pair
 xinp2       foldbl    inn       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8
 
@@ -96,8 +96,8 @@ xabn        drivep    nfloat    driven    vss   sg13_hv_nmos  w=4u    l=0.45u ng
 
 xcasbl      leftbot   ncas      foldbl    vss   sg13_hv_nmos  w=30u   l=0.45u ng=3  ; 1.4 mS, Miller current path
 xcasbr      driven    ncas      foldbr    vss   sg13_hv_nmos  w=30u   l=0.45u ng=3
-xmirl       foldbl    leftbot   vss       vss   sg13_hv_nmos  w=32u   l=0.5u  ng=4  ; up to 180 uA at 0.2 V saturation
-xmirr       foldbr    leftbot   vss       vss   sg13_hv_nmos  w=32u   l=0.5u  ng=4
+xmirl       foldbl    leftbot   vss       vss   sg13_hv_nmos  w=96u   l=1.5u  ng=6  ; 180 uA at 0.2 V saturation, 144 um2 for offset
+xmirr       foldbr    leftbot   vss       vss   sg13_hv_nmos  w=96u   l=1.5u  ng=6
 
 * ----------------------------------------------------------------------------
 * Output stage

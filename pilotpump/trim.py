@@ -13,7 +13,7 @@ LOWEST_CODE  = 0
 HIGHEST_CODE = 31
 ICP_UA       = 400.0
 STEP_UA      = 0.005 * ICP_UA      # one code raises DOWN by 0.5 % of Icp
-MAX_READS    = 4
+ACCEPT_UA    = 1.0                 # half a step, the drift budget's start
 
 # Each code change moves the DOWN reference, which reaches the pump through
 # the gate filter. A read taken before the filter has settled picks the
@@ -28,7 +28,7 @@ class TrimError(Exception):
 
 
 class TrimReject(Exception):
-    """The die cannot be trimmed within one step. result holds its best code."""
+    """The die cannot be trimmed to within ACCEPT_UA. result holds its best code."""
 
     def __init__(self, message, result):
         super().__init__(message)
@@ -69,36 +69,57 @@ def checked_reading(value, code):
     return reading
 
 
-def measure(tester, code):
-    tester.set_code(code)
-    tester.wait(SETTLE_S)
-    return checked_reading(tester.read_net_ua(), code)
-
-
-def best_of(reads, prediction):
-    """Smallest net current; a tie goes to the code nearer the prediction,
+def better(first, second, prediction):
+    """Smaller net current; a tie goes to the code nearer the prediction,
     then to the lower code."""
-    return min(reads, key=lambda item: (abs(item[1]), abs(item[0] - prediction), item[0]))
+    return min(first, second, key=lambda item: (abs(item[1]), abs(item[0] - prediction), item[0]))
 
 
 def trim(tester, step_ua=STEP_UA):
     """Trim one die and return its code, residual and reads.
 
     tester needs set_code(code), wait(seconds) and read_net_ua()."""
-    reads = {NOMINAL_CODE: measure(tester, NOMINAL_CODE)}
+    reads = {}
 
-    prediction = predicted_code(reads[NOMINAL_CODE], step_ua)
-    for code in (prediction, prediction - 1, prediction + 1):
-        if LOWEST_CODE <= code <= HIGHEST_CODE and code not in reads:
-            reads[code] = measure(tester, code)
-    assert len(reads) <= MAX_READS
+    def measure(code):
+        if code not in reads:
+            tester.set_code(code)
+            tester.wait(SETTLE_S)
+            reads[code] = checked_reading(tester.read_net_ua(), code)
+        return reads[code]
 
-    code, residual = best_of(sorted(reads.items()), prediction)
-    result = TrimResult(code, residual, sorted(reads.items()))
+    def reject(reason, best):
+        result = TrimResult(best[0], best[1], sorted(reads.items()))
+        raise TrimReject(f"die rejected: {reason}; reads (code, uA) {result.reads}", result)
 
-    if abs(residual) > step_ua:
-        where = "at the end of the range" if code in (LOWEST_CODE, HIGHEST_CODE) else "inside the range"
-        raise TrimReject(
-            f"die rejected: best code {code} {where} leaves {residual:+.1f} uA, "
-            f"more than one step ({step_ua:.1f} uA); reads {result.reads}", result)
-    return result
+    # prediction from the nominal code
+    prediction = predicted_code(measure(NOMINAL_CODE), step_ua)
+    current = (prediction, measure(prediction))
+
+    # walk toward zero until the reading changes sign
+    direction = 1 if current[1] > 0 else -1
+    best = current
+    for _ in range(HIGHEST_CODE - LOWEST_CODE + 1):
+        if current[1] == 0:
+            break
+        code = current[0] + direction
+        if not LOWEST_CODE <= code <= HIGHEST_CODE:
+            break
+        following = (code, measure(code))
+        if abs(following[1]) > abs(current[1]) and following[1] * current[1] > 0:
+            reject(f"the reading moves away from zero from code {current[0]} to {code}, "
+                   f"so the DAC does not follow its law", better(best, following, prediction))
+        best = better(current, following, prediction)
+        if following[1] * current[1] <= 0:
+            break
+        current = following
+
+    # acceptance
+    if abs(best[1]) > ACCEPT_UA:
+        if best[0] in (LOWEST_CODE, HIGHEST_CODE):
+            where = "at the end of the range"
+        else:
+            where = "inside the range"
+        reject(f"best code {best[0]} {where} leaves {best[1]:+.1f} uA, "
+               f"above the {ACCEPT_UA:.1f} uA that the drift budget allows", best)
+    return TrimResult(best[0], best[1], sorted(reads.items()))
