@@ -89,7 +89,7 @@ xmn_reset_test    reset_n3    test_b      vss         vss   sg13_hv_nmos w=24u  
 xmp_reset_up      reset_gate  rstate_up   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_dn      reset_gate  rstate_dn   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_test    reset_gate  test_b      vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
-xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=3.2u   b=0 $ about 1.8 kohm, sets t_on
+xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=3.5u   b=0 $ about 2.0 kohm, sets t_on
 xmn_reset_drv     reset       reset_delay vss         vss   sg13_hv_nmos w=7u     l=0.45u  $ input is the delay capacitance
 xmp_reset_drv     reset       reset_delay vddd        vddd  sg13_hv_pmos w=16.8u  l=0.45u  $ drives all four clear devices
 
@@ -117,8 +117,8 @@ xmn_split_up      upb_pre     state_up_b  vss         vss   sg13_hv_nmos w=4.5u 
 xmp_split_up      upb_pre     state_up_b  vddd        vddd  sg13_hv_pmos w=12.7u  l=0.45u  $ sized with the pass gate
 xmn_pass_up       up_pre      vddd        state_up_b  vss   sg13_hv_nmos w=1.8u   l=0.45u  $ pass branch, delay matched
 xmp_pass_up       up_pre      vss         state_up_b  vddd  sg13_hv_pmos w=4.6u   l=0.45u  $ pass branch, delay matched
-xmn_drv_upb       upb         upb_pre     vss         vss   sg13_hv_nmos w=5.1u   l=0.45u  $ 75 fF switch gate
-xmp_drv_upb       upb         upb_pre     vddd        vddd  sg13_hv_pmos w=11.1u  l=0.45u  $ sets UP width against DOWN
+xmn_drv_upb       upb         upb_pre     vss         vss   sg13_hv_nmos w=7u     l=0.45u  $ UP on before dummy is off
+xmp_drv_upb       upb         upb_pre     vddd        vddd  sg13_hv_pmos w=15u    l=0.45u  $ 75 fF gate, edge done early
 xmn_drv_up        up          up_pre      vss         vss   sg13_hv_nmos w=5.7u   l=0.45u  $ fast fall, dummy gate
 xmp_drv_up        up          up_pre      vddd        vddd  sg13_hv_pmos w=8.2u   l=0.45u  $ slow rise, crossing low
 
@@ -132,8 +132,8 @@ xmn_split_dn      dnb_pre     state_dn_b  vss         vss   sg13_hv_nmos w=4.5u 
 xmp_split_dn      dnb_pre     state_dn_b  vddd        vddd  sg13_hv_pmos w=12.7u  l=0.45u  $ same as UP
 xmn_pass_dn       dn_pre      vddd        state_dn_b  vss   sg13_hv_nmos w=1.8u   l=0.45u  $ same as UP
 xmp_pass_dn       dn_pre      vss         state_dn_b  vddd  sg13_hv_pmos w=4.6u   l=0.45u  $ same as UP
-xmn_drv_dn        dn          dn_pre      vss         vss   sg13_hv_nmos w=3.45u  l=0.45u  $ 42 fF switch gate
-xmp_drv_dn        dn          dn_pre      vddd        vddd  sg13_hv_pmos w=9.6u   l=0.45u  $ sets DOWN width against UP
+xmn_drv_dn        dn          dn_pre      vss         vss   sg13_hv_nmos w=2.9u   l=0.45u  $ 42 fF gate, width with UP
+xmp_drv_dn        dn          dn_pre      vddd        vddd  sg13_hv_pmos w=8u     l=0.45u  $ softer edge, less lag slope
 xmn_drv_dnb       dnb         dnb_pre     vss         vss   sg13_hv_nmos w=2.3u   l=0.45u  $ slow fall, crossing high
 xmp_drv_dnb       dnb         dnb_pre     vddd        vddd  sg13_hv_pmos w=11.6u  l=0.45u  $ fast rise, dummy gate
 
