@@ -65,9 +65,10 @@ inverter of long devices.
 
 The on-time at zero phase error runs longer than the architecture's window
 of 250 to 450 ps at slow process and 85 C, so that the dead-zone rows hold
-at the fast corner (section 2.4). The noise bench of the signoff run of
-22 December 2026 (schematic) gives the figures in the table below, with
-S_i at the worst VTUNE, 0.6 V, at every corner.
+at the fast corner (sections 2.4 and 2.6). The noise bench (signoff sim of
+the final pfd of section 2.6, schematic, 22 December 2026) gives the
+figures in the table below, with S_i at the worst VTUNE, 0.6 V, at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -79,43 +80,46 @@ S_i at the worst VTUNE, 0.6 V, at every corner.
      - S_i at 100 kHz (A^2/Hz)
      - Floor (dBc/Hz)
    * - tt, 3.3 V, 27 C
-     - 392
-     - 0.080
-     - -9.4
+     - 399
+     - 0.081
+     - -4.9
      - 1.55e-22
-     - -112.04
+     - -111.96
    * - ss, 3.0 V, -40 C
-     - 425
-     - 0.087
-     - -5.1
+     - 430
+     - 0.088
+     - 0.6
      - 1.36e-22
-     - -112.24
+     - -112.19
    * - ff, 3.6 V, 85 C
-     - 368
-     - 0.075
-     - -13.4
+     - 376
+     - 0.077
+     - -9.6
      - 1.71e-22
-     - -111.89
+     - -111.80
    * - ss, 3.0 V, 85 C
-     - 508
+     - 509
      - 0.104
-     - -0.0
+     - 5.8
      - 1.69e-22
      - -110.53
 
 The noise row holds at the longest on-time, because S_i there stays below
 the 2.16e-22 A^2/Hz that the architecture budgets at d = 0.092.
 
-The UP on-time at the switch gates is shorter than the DOWN on-time by the
-width difference of the table, against the 5 ps of the architecture's
-static-offset budget. The lock row, which that budget serves, holds with
-the mean phase errors of the README's results.
+The width difference is measured at the switch gates, and is within the
+5 ps of the architecture's static-offset budget at tt and at ss, -40 C, but
+not at ff (-9.6 ps) or at ss, 85 C (5.8 ps). The charge that the pulses
+move is what the static offset depends on. The gain bench's zero-error
+intercept is 0.25, -2.67 and -3.16 ps (tt, ss, ff), and the lock bench at
+tt reads a peak phase error of 0.62 ps and a mean of -0.49 ps (signoff sim,
+schematic, 22 December 2026).
 
 2 Design failures
 =================
 
-Each failure below was met in simulation while the first cut was built. The
-cause is given first, then the fix.
+Each failure below was met in simulation. The cause is given first, then
+the fix.
 
 2.1 cp_core
 -----------
@@ -265,3 +269,239 @@ cause is given first, then the fix.
   default 5 ps step cap, above the architecture's 15 minute limit a run. A
   20 ps cap gives the same peak and mean phase error within 0.01 ps and
   takes about 10 minutes.
+
+2.6 Dead-zone margin and the slow-hot floor
+-------------------------------------------
+
+After the fix of section 2.4 the dead-zone rows held with little margin at
+the fast corner, 9.30 % (reference leading) and 7.09 % (lagging) against
+10 %. Layout adds capacitance on the steering tail nodes, which raises both.
+The slow corner at 85 C, where t_on is longest (508 ps), left the noise
+floor at -110.53 dBc/Hz against -110.
+
+The current of each output switch was measured with a 0 V source in series
+with its drain, in a scratch copy of cp_core, during a zero-error transient
+of the whole macro at typical. Two disturbances appear in every pulse.
+
+- At the start of an UP pulse the dummy gate rises while the output gate is
+  still falling, so both PMOS switches conduct weakly at the crossing
+  (0.92 V) and uptail rises from 1.70 to 1.90 V. That charge drains into
+  cpout through the output switch with a time constant of about 100 ps. The
+  UP current is 36 % above its settled value 150 ps into the pulse and
+  still 9 % above it at 250 ps, late in the pulse, where the local slope is
+  read.
+- Each gate edge couples charge into cpout through the switch's
+  gate-drain capacitance. The charge does not depend on the phase error, but
+  a slow edge spreads it over the pulse, where it adds to the local slope.
+
+dntail falls by 0.18 V at the start of a DOWN pulse and settles within about
+100 ps, so the lagging row has more margin.
+
+Each attempt was judged first in a shortened copy of the gain bench at ff
+(four transients at -25, -5, 5 and 25 ps averaged over cycles 3 to 7, local
+slope against Icp/Tref = 81.6 nA/ps). That deck reads 2.5 to 3 points below
+the gain bench (6.80 and 4.62 % against 9.30 and 7.09 % on the first cut).
+The table below gives its figures, with t_on from the same deck. Driver
+widths are given as NMOS/PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first cut
+     - Leading (%)
+     - Lagging (%)
+     - t_on (ps)
+   * - none
+     - 6.80
+     - 4.62
+     - 367
+   * - dummy drivers slower to turn their switch off, output drivers faster
+       on and slower off (up 8/4 um, upb 7/8 um, dn 2.5/13 um, dnb 1.5/15 um)
+     - 13.48
+     - 9.56
+     - 416
+   * - the same, milder (up 8/6 um, upb 7/9 um, dn 2.8/13 um, dnb 1.8/15 um)
+     - 10.02
+     - 7.71
+     - 405
+   * - faster dummy drivers (up 8/14 um, dnb 4/15 um)
+     - 9.26
+     - 6.54
+     - 366
+   * - faster dummy and output drivers
+     - 8.71
+     - 7.27
+     - 362
+   * - faster output drivers (upb 7/15 um, dn 4.7/13 um)
+     - 5.98
+     - 5.07
+     - 364
+   * - faster UP output driver only (upb 7/15 um)
+     - 5.91
+     - 4.15
+     - 368
+   * - UP output driver 9/19 um
+     - 6.39
+     - 3.88
+     - 368
+   * - upb 7/15 um and a softer DOWN output driver (dn 2.9/8 um)
+     - 5.74
+     - 3.89
+     - 369
+   * - the same with a 3.5 um reset resistor
+     - 4.25
+     - 3.05
+     - 380
+   * - the same, dummy rise weaker (up 5.7/6.5 um)
+     - 5.72
+     - 3.74
+     - 380
+   * - the same, UP output fall faster (upb 9/15 um)
+     - 4.14
+     - 3.13
+     - 387
+   * - the same, DOWN pass gate 1.5/5.5 um (kept)
+     - 4.21
+     - 2.91
+     - 376
+
+Slower switch-gate edges halved the tail excursion (uptail 1.64 to 1.79 V
+against 1.68 to 2.02 V at typical), but made both rows worse, because the
+coupled gate charge then arrives during the pulse. Faster output gates with
+unchanged dummy drivers were the only changes that helped the leading row.
+
+The dummy gate was also driven from a NOR of ``state_up_b`` and ``upb`` (a
+NAND of ``state_dn`` and ``dn`` for DOWN), so that each dummy turns off only
+once its output switch conducts. The macro then found no operating point at
+typical (gmin and source stepping both failed), and the gating was dropped.
+
+The steering pairs were resized in a scratch copy of cp_core, with the four
+final drivers scaled alike. cp_core is unchanged. The figures are from the
+shortened deck at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steering pairs, PMOS and NMOS
+     - Reset resistor
+     - Leading (%)
+     - Lagging (%)
+     - t_on (ps)
+   * - 60 and 20 um (present)
+     - 3.5 um
+     - 4.25
+     - 3.05
+     - 380
+   * - 90 and 30 um
+     - 3.5 um
+     - 10.73
+     - 6.85
+     - 380
+   * - 90 and 30 um
+     - 2.8 um
+     - 15.77
+     - 11.29
+     - 352
+   * - 45 and 15 um
+     - 3.5 um
+     - 3.40
+     - 2.38
+     - 381
+   * - 45 and 15 um
+     - 3.0 um
+     - 4.85
+     - 3.78
+     - 362
+
+The narrower pairs would allow about 18 ps less on-time at ff for the same
+margin, but their larger drop was not checked against the headroom rows,
+which set the present widths (section 2.1).
+
+The on-time was split into the stages of the reset loop, each from the
+half-supply crossing of its input to that of its output, in a zero-error
+transient of the macro. The table below gives the stages with the kept
+drivers and the 3.5 um resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ff, 3.6 V, 85 C (ps)
+     - ss, 3.0 V, 85 C (ps)
+   * - ref_b to state_up
+     - 80
+     - 122
+   * - ref_b to rstate_up
+     - 124
+     - 186
+   * - rstate_up to reset_gate
+     - 19
+     - 50
+   * - reset_gate to reset_delay
+     - 111
+     - 121
+   * - reset_delay to reset
+     - 128
+     - 166
+   * - reset to state_up
+     - 53
+     - 82
+   * - t_on at the switch gates
+     - 380
+     - 516
+
+Only the resistor stage is nearly flat, and it still moves with the
+resistor corners (bcs at ff, wcs at ss). The transistor stages take 1.5
+times as long at slow-hot as at ff. Two resizings of the reset path were
+tried. A wider reset gate (16 um stack devices, 60 um test device) loaded
+the reset copies and widened the spread (383 ps at ff, 526 ps at slow-hot).
+A reset driver of twice the width put more capacitance on the delay node
+and gave 452 and 586 ps, a ratio of 1.30 against 1.36. Scaled back to
+380 ps at ff with a shorter resistor, that is still about 508 ps at
+slow-hot, so neither was kept. A floor of -111 dBc/Hz at slow-hot needs
+t_on under about 455 ps there with the present S_i. With 380 ps or more at
+ff for the dead-zone rows, that needs transistor stages of about half their
+present delay, or a delay that lengthens with supply, such as a capacitor
+charged from a bias current. The pfd has no bias pin, so the slow-hot aim
+is not met.
+
+The kept fix changes the pfd only. The UP output driver is 7/15 um (was
+5.1/11.1 um), so that the output switch conducts before the dummy turns
+off and its edges finish early. The DOWN output driver is 2.9/8 um (was
+3.45/9.6 um), which gives the lagging row more margin. The reset resistor is
+3.5 um long (about 2.0 kohm, was 3.2 um). The DOWN pass gate is 1.5/5.5 um
+(was 1.8/4.6 um), which delays the start and advances the end of the DOWN
+pulse and brings the width difference back toward zero. The figures of the
+gain and noise benches (signoff sim, schematic, 22 December 2026) are
+given in the table below, for the kept drivers with the 3.5 um resistor and
+for the final pfd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt leading, lagging (%)
+     - ss leading, lagging (%)
+     - ff leading, lagging (%)
+     - Floor at ss, 3.0 V, 85 C (dBc/Hz)
+   * - first cut
+     - 8.10, 6.27
+     - 6.84, 5.08
+     - 9.30, 7.09
+     - -110.53
+   * - kept drivers, 3.5 um resistor
+     - 6.58, 5.28
+     - 5.49, 4.87
+     - 7.26, 6.06
+     - -110.47
+   * - final pfd
+     - 6.71, 5.49
+     - 5.74, 4.70
+     - 7.35, 6.03
+     - -110.53
+
+The final gain slope is 79.52, 80.09 and 79.25 nA/ps (tt, ss, ff) and the
+zero-error intercept 0.25, -2.67 and -3.16 ps. With 20 fF added from
+uptail and from dntail to vss in a scratch copy of cp_core, the gain bench
+at ff reads 8.15 % and 6.14 % (the kept drivers with the 3.5 um resistor
+read 8.25 and 6.14 %).

@@ -130,8 +130,8 @@ xmp_drv_up        up          up_pre      vddd        vddd  sg13_hv_pmos w=8.2u 
 * high.
 xmn_split_dn      dnb_pre     state_dn_b  vss         vss   sg13_hv_nmos w=4.5u   l=0.45u  $ same as UP
 xmp_split_dn      dnb_pre     state_dn_b  vddd        vddd  sg13_hv_pmos w=12.7u  l=0.45u  $ same as UP
-xmn_pass_dn       dn_pre      vddd        state_dn_b  vss   sg13_hv_nmos w=1.8u   l=0.45u  $ same as UP
-xmp_pass_dn       dn_pre      vss         state_dn_b  vddd  sg13_hv_pmos w=4.6u   l=0.45u  $ same as UP
+xmn_pass_dn       dn_pre      vddd        state_dn_b  vss   sg13_hv_nmos w=1.5u   l=0.45u  $ later DOWN start, width
+xmp_pass_dn       dn_pre      vss         state_dn_b  vddd  sg13_hv_pmos w=5.5u   l=0.45u  $ earlier DOWN end, with UP
 xmn_drv_dn        dn          dn_pre      vss         vss   sg13_hv_nmos w=2.9u   l=0.45u  $ 42 fF gate, width with UP
 xmp_drv_dn        dn          dn_pre      vddd        vddd  sg13_hv_pmos w=8u     l=0.45u  $ softer edge, less lag slope
 xmn_drv_dnb       dnb         dnb_pre     vss         vss   sg13_hv_nmos w=2.3u   l=0.45u  $ slow fall, crossing high
