@@ -265,3 +265,25 @@ cause is given first, then the fix.
   default 5 ps step cap, above the architecture's 15 minute limit a run. A
   20 ps cap gives the same peak and mean phase error within 0.01 ps and
   takes about 10 minutes.
+
+2.6 trim_dac layout
+-------------------
+
+- The first draw had one well or substrate tie at each end of a row.
+  KLayout's latch-up rules found 488 places of p+ active in the n-well more
+  than 20 um from a well tie (LU.a) and 10 places of n+ active more than
+  20 um from a substrate tie (LU.b). A tie now sits between every two
+  source fingers, after every three to seven cascode fingers and before each
+  bit's four NMOS switches.
+- Port pins 0.4 um wide on 0.3 um tracks broke Pin.f_M2 in 12 places. Each
+  pin now lies inside its track.
+- With a channel of tracks above every row the cell took 77,495 um2. Rows
+  now share a channel in pairs, the upper row mirrored and shifted (4 um in
+  the source array, 0.62 um in the cascode array) so that no two Metal1
+  risers meet, and the tracks are 0.55 um apart. The cell takes 53,946 um2.
+- In the first paired draw, the p+ implants of neighbouring bands touched
+  with a 0.06 um notch (pSD.b, 80 places), the n-well enclosed the top row's
+  well ties by 0.6 um (NW.e1, 20 places, with NBL.b beside them) and two
+  spines with a single via were below the Metal3 area rule (M3.d). Bands
+  are now 1.2 um apart, the well reaches the top of its block and every
+  spine runs 0.3 um past its last via.

@@ -93,11 +93,4 @@ xoff4p      off4      trim4     vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u
 xon4n       on4       off4      vss       vss   sg13_hv_nmos  w=1u   l=0.45u
 xon4p       on4       off4      vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwiredacref   dacref     vdda  cparasitic  c=50f   ; 250 um, gate line across the array
-xwiredaccas   daccas     vdda  cparasitic  c=50f   ; 250 um
-xwireoutput   ngate_raw  vss   cparasitic  c=30f   ; 150 um, switch outputs to the pin
-
 .ends trim_dac
