@@ -280,10 +280,18 @@ cause is given first, then the fix.
 - With a channel of tracks above every row the cell took 77,495 um2. Rows
   now share a channel in pairs, the upper row mirrored and shifted (4 um in
   the source array, 0.62 um in the cascode array) so that no two Metal1
-  risers meet, and the tracks are 0.55 um apart. The cell takes 53,946 um2.
+  risers meet, and the tracks are 0.55 um apart. The cell took 53,946 um2.
 - In the first paired draw, the p+ implants of neighbouring bands touched
   with a 0.06 um notch (pSD.b, 80 places), the n-well enclosed the top row's
   well ties by 0.6 um (NW.e1, 20 places, with NBL.b beside them) and two
   spines with a single via were below the Metal3 area rule (M3.d). Bands
   are now 1.2 um apart, the well reaches the top of its block and every
   spine runs 0.3 um past its last via.
+- In that draw the lone middle row of each array had its channel on one
+  side only, so the rows above the centre sat 6.1 um (source array) further
+  from it than the rows below, and the shift of every other row put half of
+  the point-symmetric pairs 2 um off the centre. In the source array the
+  centroid of bit 3 lay 5.0 um from that of bit 1. An empty channel now lies
+  below each middle row and the shifts mirror about it, so every group's
+  centroid is on the array's centre, measured on the drawn GDS. The cell
+  takes 55,879 um2.

@@ -97,7 +97,7 @@ def riser(frame, x, bottom, track):
 # band are shifted against each other so that no two risers meet. Every
 # track meets its net's spine (Metal3) at the left of the block.
 
-def block(x0, y0, bands, nets, gap, well, compact=False, right_spine=False):
+def block(x0, y0, bands, nets, gap, well, compact=False, right_spine=False, balance=False):
     spine_x = {net: x0 + PITCH * (index + 0.5) for index, net in enumerate(nets)}
     first = x0 + PITCH * len(nets) + 1.0
     right = max(first + shift + sum(pitch(finger, gap) for finger in fingers) - gap
@@ -109,6 +109,9 @@ def block(x0, y0, bands, nets, gap, well, compact=False, right_spine=False):
         used = {net for fingers, _, _ in band for finger in fingers if finger != TAP
                 for net in finger[3]} | {"vdda" if pmos else "vss" for _, pmos, _ in band}
         band_nets = [net for net in nets if net in used or not compact]
+        if balance and len(band) == 1:
+            # empty channel below a lone middle row, as the one above it
+            y += 1.0 + PITCH * (len(band_nets) - 1) + 0.15
         lower_height = row_height(band[0][0])
         track_y = {net: y + lower_height + 1.0 + PITCH * index
                    for index, net in enumerate(band_nets)}
@@ -213,17 +216,22 @@ def tapped(fingers, after):
 
 
 def banded(grid, dummy, after, shift):
-    # Dummy ring, then pairs of rows about the lone middle row. Rows of even
-    # grid index are shifted, so the shifts are symmetric about the centre.
+    # Dummy ring, then pairs of rows about the lone middle row. The rows of a
+    # pair are one shift apart, and the shifts mirror about the middle row,
+    # so the array stays point-symmetric about its centre.
     width = len(grid[0])
     rows = [[dummy] * width] + grid + [[dummy] * width]
-    rows = [(tapped([dummy] + row + [dummy], after), True, shift * (index % 2))
-            for index, row in enumerate(rows)]
     middle = len(rows) // 2
+    offsets = [shift * (index % 2) for index in range(middle)]
+    offsets += [shift / 2] + [shift - offset for offset in reversed(offsets)]
+    rows = [(tapped([dummy] + row + [dummy], after), True, offset)
+            for row, offset in zip(rows, offsets)]
     return ([rows[index:index + 2] for index in range(0, middle, 2)] + [rows[middle:middle + 1]]
             + [rows[index:index + 2] for index in range(middle + 1, len(rows), 2)])
 
 
+# The cascode grid is the source grid transposed. The bit 0 cascode takes
+# the place of its first unit, and a dummy that of the second.
 source_grid = [[source_finger(group(c, r)) for c in range(COLUMNS)] for r in range(ROWS)]
 cascode_grid = [[cascode_finger(group(c, r)) for r in range(ROWS)] for c in range(COLUMNS)]
 
@@ -268,33 +276,35 @@ bus_y = {net: bus_base + PITCH * index for index, net in enumerate(BUSES)}
 spines(bias[0], bias[1], {net: bus_y[net] for net in ["vdda", "daccas"]})
 spines(switch[0], switch[1], {net: bus_y[net] for net in ["vdda", "ngate_raw"] + OUTS})
 
-# cascode array, then the source array to its right
+# cascode array, then the source array to its right. At 1.04 um apart the
+# cascode fingers' risers are evenly spaced, 1.24 um, and a 0.62 um shift
+# clears them.
 array_y = bus_base + PITCH * len(BUSES) + 1.5
 cascode_nets = ["vdda", "daccas", "dacref", "ngate_raw"] + MIDS + OUTS
 cascode = block(0.0, array_y, banded(cascode_grid, DUMMY_CASCODE, {2, 6, 13, 17}, 0.62),
-                cascode_nets, 1.04, "block")
+                cascode_nets, 1.04, "block", balance=True)
 spines(cascode[0], cascode[1], bus_y)
 
 source_nets = ["vdda", "dacref", "diodemid", "fixmid", "unit0top"] + MIDS[2:]
 source = block(cascode[2] + 3.0, array_y,
                banded(source_grid, DUMMY_SOURCE, set(range(COLUMNS + 2)), 4.0),
-               source_nets, 0.8, "block", right_spine=True)
+               source_nets, 0.8, "block", right_spine=True, balance=True)
 spines(source[0], source[1], bus_y)
 
 # ============================================================================
 # Buses and ports
 # ============================================================================
 
-ends = {}
+bus_vias = {}
 for shape in top.shapes(layers["Via3"]).each():
     center = shape.dbbox().center()
-    ends.setdefault(round(center.y, 3), []).append(center.x)
+    bus_vias.setdefault(round(center.y, 3), []).append(center.x)
 for net, y in bus_y.items():
-    xs = ends[round(y, 3)]
+    xs = bus_vias[round(y, 3)]
     box("Metal4", min(xs) - 0.15, y - WIRE / 2, max(xs) + 0.15, y + WIRE / 2)
 
 for net in ["vdda", "dacref", "daccas", "ngate_raw"]:
-    label("Metal4", net, min(ends[round(bus_y[net], 3)]), bus_y[net])
+    label("Metal4", net, min(bus_vias[round(bus_y[net], 3)]), bus_y[net])
 for net in ["vss"] + ["trim%d" % bit for bit in BITS]:
     label("Metal2", net, switch[0][net], switch[1][net][0])
 
