@@ -64,9 +64,13 @@ crossings:
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 5 -j $(JOBS) --out build/crossings/ss_bcs
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 5 -j $(JOBS) --out build/crossings/ff_wcs
 
+# Run on the schematic: the extracted trim_dac has 609 fingers, and a trim
+# run on it takes about five times as long.
 mismatch:
-	signoff sim $(CONFIG) trim range --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/samples_200
-	signoff sim $(CONFIG) trim range --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/seed_2
+	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/trim_200
+	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
+	signoff sim $(CONFIG) range --schematic --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/range_seed_2
+	signoff sim $(CONFIG) range --schematic --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/range_200
 
 # ============================================================================
 # Tests and sign-off

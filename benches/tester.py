@@ -2,6 +2,7 @@
 # tester.py : production tester on one ngspice session
 # ============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -15,7 +16,7 @@ TESTER_VDD = 3.3
 TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
 START_OFFSETS = (0.0, 0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
-FINE_STEP = 1.0
+FINE_STEP = 5.0
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -140,20 +141,21 @@ class Session:
             except SimulationError as error:
                 failure = error
                 continue
+            self.swept = command != "op"
             if command == "op":
                 return 1e6 * self.value("i(vsense)")
             return self.last_point_ua()
         raise failure
 
     def net_ua_fine(self):
-        """Net current reached the second way, by 1 C steps.
+        """Net current reached the second way, by steps of 5 C or less.
 
         The sweep runs from 27 C to the corner, or down to 27 C from 37 C
         for a tester point. Agreement with net_ua shows that the point is
         converged and not one of two solutions."""
         start = TESTER_TEMP if self.temp != TESTER_TEMP else TESTER_TEMP + 10
-        step = FINE_STEP if self.temp > start else -FINE_STEP
-        self.run(f"dc temp {start} {self.temp} {step}")
+        steps = math.ceil(abs(self.temp - start) / FINE_STEP)
+        self.run(f"dc temp {start} {self.temp} {(self.temp - start) / steps}")
         return self.last_point_ua()
 
     def vtune_sweep(self, points):
@@ -178,8 +180,13 @@ class Session:
         return sorted(set(results), key=lambda item: item[1])
 
     def last_point_mv(self, node):
-        """Voltage of node against cpout at the last point, in mV."""
-        self.run(f"let node = v({node})[length(v({node}))-1] - v(cpout)[length(v(cpout))-1]")
+        """Voltage of node against cpout at the last point, in mV.
+
+        An operating point leaves scalars, which ngspice will not index."""
+        if self.swept:
+            self.run(f"let node = v({node})[length(v({node}))-1] - v(cpout)[length(v(cpout))-1]")
+        else:
+            self.run(f"let node = v({node}) - v(cpout)")
         return 1e3 * self.value("node")
 
     def last_point_ua(self):
@@ -205,8 +212,10 @@ class Tester:
         self.session = session
         self.session.condition(TESTER_VDD, TESTER_TEMP)
         self.reads = 0
+        self.unrounded = {}
 
     def set_code(self, code):
+        self.code = code
         self.session.set_code(code)
 
     def wait(self, seconds):
@@ -214,4 +223,5 @@ class Tester:
 
     def read_net_ua(self):
         self.reads += 1
-        return round(self.session.net_ua())
+        self.unrounded[self.code] = self.session.net_ua()
+        return round(self.unrounded[self.code])

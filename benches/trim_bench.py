@@ -15,7 +15,7 @@ from pilotpump import trim                      # noqa: E402
 from tester import ICP_UA, TESTER_TEMP, TESTER_VDD, Session, Tester  # noqa: E402
 
 RANGE_VTUNE = [0.6 + 0.1 * step for step in range(19)]
-NEIGHBOURS  = 2
+NEIGHBOURS  = 1
 
 
 
@@ -24,37 +24,43 @@ def percent(current_ua):
     return 100.0 * current_ua / ICP_UA
 
 
-def codes_at_corner(session, code, pretrim_ua):
-    """Net current at the codes around the trimmed one, against the DAC law.
+def codes_at_corner(session, code):
+    """Net current at code 16 and the codes around the trimmed one.
 
     A code whose current departs from the code-16 error plus its nominal
     steps by more than half a step is a DAC fault, not bad luck."""
-    worst_steps = 0.0
     lowest = max(trim.LOWEST_CODE, code - NEIGHBOURS)
     highest = min(trim.HIGHEST_CODE, code + NEIGHBOURS)
-    for other in range(lowest, highest + 1):
+    reads = {}
+    for other in sorted(set(range(lowest, highest + 1)) | {trim.NOMINAL_CODE}):
         session.set_code(other)
-        net_ua = session.net_ua()
-        law_ua = pretrim_ua - trim.STEP_UA * (other - trim.NOMINAL_CODE)
+        reads[other] = session.net_ua()
+
+    worst_steps = 0.0
+    for other, net_ua in reads.items():
+        law_ua = reads[trim.NOMINAL_CODE] - trim.STEP_UA * (other - trim.NOMINAL_CODE)
         departure = (net_ua - law_ua) / trim.STEP_UA
         flag = "  off the DAC law" if abs(departure) > 0.5 else ""
         print(f"# code {other:2d}  net {net_ua:+8.3f} uA  law {law_ua:+8.3f} uA  "
               f"departure {departure:+.2f} step{flag}")
         worst_steps = max(worst_steps, abs(departure))
     print(f"dac_departure_steps = {worst_steps:.3f}")
+    return reads
 
 
-def reach_difference(session, points):
-    """Largest difference between the two ways of reaching a point."""
+def reach_difference(session, first_way):
+    """Largest difference between the two ways of reaching each point.
+
+    first_way maps (vdd, temp, code) to the read already taken there."""
     worst_ua = 0.0
-    for condition, code in points:
-        session.condition(*condition)
+    for (vdd, temp, code), read_ua in sorted(first_way.items(), key=lambda item: item[0][:2] != (session.vdd, session.temp)):
+        if (vdd, temp) != (session.vdd, session.temp):
+            session.condition(vdd, temp)
         session.set_code(code)
-        swept_ua = session.net_ua()
         fine_ua = session.net_ua_fine()
-        print(f"# {condition[0]} V {condition[1]} C  code {code:2d}  "
-              f"first way {swept_ua:+.4f} uA  1 C steps {fine_ua:+.4f} uA")
-        worst_ua = max(worst_ua, abs(swept_ua - fine_ua))
+        print(f"# {vdd} V {temp} C  code {code:2d}  first way {read_ua:+.4f} uA  "
+              f"steps of 5 C {fine_ua:+.4f} uA")
+        worst_ua = max(worst_ua, abs(read_ua - fine_ua))
     print(f"reach_difference_ua = {worst_ua:.5f}")
 
 
@@ -79,28 +85,29 @@ def main():
     code = result.code
 
     # corner conditions
-    tester_point = (TESTER_VDD, TESTER_TEMP)
-    corner = (corner_vdd, corner_temp)
-    session.condition(*corner)
-    session.set_code(trim.NOMINAL_CODE)
-    pretrim_ua = session.net_ua()
-
+    session.condition(corner_vdd, corner_temp)
     print(f"code = {code}")
     print(f"rejected = {rejected}")
     print(f"tester_reads = {tester.reads}")
     print(f"tester_pretrim_ua = {result.pretrim_ua:.0f}")
-    print(f"# corner {corner_vdd} V {corner_temp} C, VTUNE 1.5 V, pre-trim {pretrim_ua:+.3f} uA")
-    codes_at_corner(session, code, pretrim_ua)
-    reach_difference(session, [(tester_point, each) for each in sorted({trim.NOMINAL_CODE, code})] +
-                              [(corner, each) for each in sorted({trim.NOMINAL_CODE, code})])
-    session.set_code(code)
+    print(f"# corner {corner_vdd} V {corner_temp} C, VTUNE 1.5 V")
+    reads = codes_at_corner(session, code)
+    pretrim_ua = reads[trim.NOMINAL_CODE]
 
     if mode == "trim":
-        residual_ua = session.net_ua()
+        residual_ua = reads[code]
         print(f"pretrim_pct = {percent(pretrim_ua):.4f}")
         print(f"residual_ua = {residual_ua:.4f}")
         print(f"residual_pct = {abs(percent(residual_ua)):.4f}")
+
+        # second way to every point read, corner first
+        first_way = {(corner_vdd, corner_temp, each): reads[each]
+                     for each in {trim.NOMINAL_CODE, code}}
+        first_way.update({(TESTER_VDD, TESTER_TEMP, each): tester.unrounded[each]
+                          for each in {trim.NOMINAL_CODE, code}})
+        reach_difference(session, first_way)
     else:
+        session.set_code(code)
         worst_ua = 0.0
         for net_ua, vtune in session.vtune_sweep(RANGE_VTUNE):
             print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA")

@@ -192,6 +192,27 @@ the fix.
   Dummy is now held by 12 pF of plain cmim and 10 pF behind 90 ohm, both to
   vss. Returned to inp, the arrays tracked closer, but the buffer's lag then
   moved charge into cpout, and the gain bench read 5 % more slope.
+- The buffer offset between dummy and cpout read 8.5 mV sigma over 30
+  samples at typical, against the 10 mV of the architecture for every
+  sample. Turning the mismatch off in groups (the kit's mm_ok switch, in a
+  scratch copy) gave 6.5 mV sigma from the bottom mirror (xmirl, xmirr,
+  32/0.5 um at 180 uA) alone and 2.1 mV from every other device. Three
+  mirror sizes were tried, each at the same W/L so that the fold nodes keep
+  their headroom.
+
+  1. 128/2 um gave 2.4 mV sigma over 25 samples at typical, but its gate
+     capacitance put a pole near 100 MHz and the phase margin fell to
+     64.2 degrees at typical and 61.5 degrees at the fast corner.
+  2. 96/1.5 um gave 2.6 mV sigma over 21 samples at typical, with 68.4,
+     68.8 and 63.1 degrees (tt, ss, ff). At the fast corner and VTUNE
+     2.4 V, where only the NMOS input pair conducts, sample 21 still read
+     12.5 mV (3.96 mV sigma there).
+  3. The same mirror with the NMOS pair at 80/1 um in place of 40/0.5 um
+     brought the worst of 30 samples to 6.15 mV at the fast corner and
+     5.87 mV at the slow corner.
+
+  The third is kept. A 32/2 um mirror with a longer ncas diode was also
+  tried for headroom, and left the right cascode with 0.14 V across it.
 - The operating point failed in a few of 54 loop cases of the first cut
   without a nodeset on dummy. The replica tail above removed the false
   branch behind those failures. The macro benches still start dummy at
@@ -247,15 +268,50 @@ the fix.
 - The production tester's reads at a corner's own temperature sometimes
   found no operating point from a cold start. Each read now starts from the
   solution at 27 C and reaches its temperature by a DC temperature sweep.
-- The lock bench found no initial operating point at ss_3v0_m40c (and, in a
-  shorter run, at typical): with both clocks low the matrix went singular
-  and the transient fallback stopped with "timestep too small". No single
-  floating node is to blame: 10 Tohm shunts on the nodes of any one of pfd,
-  cp_core or replica_buffer let gmin stepping finish, and shunts on the two
-  open nodes of the reset stack alone did not. The lock bench therefore
-  puts a 10 Tohm shunt on every node (rshunt), which draws under 0.4 pA
-  from any node. The acquire and gain benches find their operating points
-  without it.
+- The lock bench found no initial operating point at ss_3v0_m40c. The
+  first cut covered this with a 10 Tohm shunt on every node. Without the
+  shunt, the failing start ends with "trouble with node iref" and every
+  node at NaN, and no node of the macro lacks a DC path (every internal
+  node reaches a channel, a diode or a resistor). The cause is the two
+  state latches of the pfd. With both clocks low and test low, each state
+  node is held only by its keeper, and the latch has a stable state at
+  either rail. Newton from a zero start sits between them, near the
+  metastable point, where the Jacobian is close to singular at 3.0 V. In
+  silicon the latch leaves that point within picoseconds, and any state it
+  takes is cleared by the reset within one reference cycle, so it is a
+  problem of the simulator only. The lock bench now starts both latches
+  cleared with a nodeset on their state nodes and carries no shunt. The run
+  of the lock bench at ss_3v0_m40c after the change (schematic) reads a
+  peak phase error of 7.06 ps, against 6.59 ps with the shunt.
+- A tester read at slow process, 3.0 V and -40 C gave +3.63 uA at code 14
+  for mismatch sample 1, between +0.77 uA at code 13 and -3.29 uA at code
+  15, 4.9 uA off the DAC law. The DC solution was false, not the circuit.
+  A replay of that read through the tester's session with ngspice's
+  default abstol and vntol left pgate 0.96 mV below pgate_raw and ngate
+  0.40 mV below ngate_raw, although no current flows in their 18.2 Mohm
+  filter resistors at DC, and 1 mV on a source gate is about 5 uA. With
+  abstol 1e-15 and vntol 1e-9 the same replay gives -1.2379 uA with both
+  filters within 1 uV, on the DAC law, and a fresh operating point from a
+  zero start gives the same figure. The tester's fixture now carries those
+  tolerances, and the trim bench prints the net current at the codes
+  around the chosen one, with each code's departure from the DAC law.
+- A second way of reaching each tester point is run on every sample. The
+  tester reads at 27 C by an operating point, and at a corner by a
+  two-point temperature sweep from 27 C. The second way is a sweep in 1 C
+  steps (from 37 C down for a tester point). For sample 2 at ss_3v0_m40c,
+  code 14 read 4.206 uA by a plain operating point and 4.374 uA by the
+  sweep. The plain operating point had been taken at 27 C, because the
+  tester's reset restores 27 C, and at -40 C both ways give 4.374 uA. In
+  the trim run of three samples at ss_3v0_m40c, the two ways agree within
+  0.00005 uA. The project row tester_reach holds every sample to 0.05 uA.
+- Moving the benches onto one fixture include first gave a false tester
+  read. The trim pins carried their levels in PWL sources (for the code
+  step of the settle bench), and a plain operating point that fails its
+  gmin and source stepping falls back to a transient operating point,
+  which uses each source's time-zero value. The read at code 13 of sample
+  1 at typical came back as the code-16 current. Each pin's level now sits
+  in a plain DC source, with its ramp and code step in a second source in
+  series.
 - The first cut kept block decks under benches/blocks. They ran only under
   a local harness that set the supply and the models, and the buffer loop,
   pfd gain, pfd acquisition and bias startup decks measured what the

@@ -86,11 +86,16 @@ acquire bench at tt, on the schematic.
 The trim sets the 5-bit DOWN code once, on the tester, in test mode. Test
 mode holds UP and DOWN on together, the tester holds cpout at 1.5 V and
 reads the net current there with 1 uA resolution, at 3.3 V and 27 C. The
-procedure in ``pilotpump/trim.py`` reads code 16, predicts the code from
-the nominal step of 2 uA (0.5 % of Icp), reads that code and its two
-neighbours and keeps the smallest reading. It needs at most four reads. A
-die whose best code is 0 or 31 with more than one step left is rejected
-with a message, and never clipped into a pass.
+procedure in ``pilotpump/trim.py`` reads code 16 and predicts the code from
+the nominal step of 2 uA (0.5 % of Icp). It reads the predicted code and
+then walks one code at a time toward zero current until the reading changes
+sign, and keeps the better of the two codes that bracket zero. A DAC whose
+steps are a little heavy or light therefore still ends on its best code. A
+normal die needs two to four reads. A die is rejected with a message naming
+its best code and its reads when the best reading is above 1 uA, at any
+code, because the drift budget starts from half a step. A die is also
+rejected when a step moves the reading away from zero, which only a broken
+DAC does. A rejected die is never clipped into a pass.
 
 Every code change reaches the pump through the DOWN gate filter, whose time
 constant is 1.97 ms at the slow cold corner. The tester therefore waits
@@ -111,7 +116,12 @@ The tests of the production trim and of the bench measurements::
 
 ``make BENCH CORNER=ss_3v0_m40c`` runs one bench at one corner
 (acquire, lock, gain, trim, range, startup, settle, noise, supply,
-stability), and ``make signoff`` runs the whole sign-off.
+stability, offset), and ``make signoff`` runs the whole sign-off.
+``make layout`` draws cp_core and trim_dac into ``build/gds``.
+``make crossings`` runs each block's shortest bench at the corner
+crossings of the architecture, and ``make mismatch`` runs the trim and
+range benches at the slow cold corner with 200 samples and with a second
+draw of 30. Neither runs in CI, and section 7 records their results.
 
 5 Sign-off
 ----------
