@@ -111,6 +111,135 @@ width difference of the table, against the 5 ps of the architecture's
 static-offset budget. The lock row, which that budget serves, holds with
 the mean phase errors of the README's results.
 
+1.7 Pump core layout
+--------------------
+
+cp_core is drawn by ``layout/cp_core.py`` (``make layout``) from the PDK's
+pmosHV, nmosHV, cmim, ntap1 and ptap1 PCells and strapped by hand on Metal1
+to Metal3. The cell is 22750 um2. The picture below is made by
+``tools/render_layout.py``.
+
+.. image:: cp_core_layout.png
+   :width: 400
+
+Each mirror is one array of rows. A row is one PCell of 22 fingers in one
+diffusion: a dummy pair at each end, four output pairs, the reference pair
+and four more output pairs. The two fingers of a pair share a drain column,
+and every finger has a finger of the same length on both sides. The UP array
+has three rows of 20 um fingers and the DOWN array two rows of 25 um
+fingers, so each unit is one finger pair in every row. The reference pairs
+stand in the centre column, which puts the centroids of the reference and of
+the outputs on the array centre in x and y. Dummies have gate, source and
+drain on the supply.
+
+The source strap of each row is Metal2, 9.2 um (UP) and 11.2 um (DOWN)
+wide, fed at the row centre by a 6 um Metal3 trunk that carries the whole
+array current. With 103 mohm per square for Metal2, the mean output source
+sits about 4.5 uV (UP) and 9 uV (DOWN) from the reference source, against the
+50 uV of the architecture. These are hand estimates, because the extraction
+holds capacitance only.
+
+Each steering pair is one PCell whose drain columns alternate between
+``cpout`` and ``dummy`` pair by pair, three pairs a side in the UP switch and
+one in the DOWN switch. The two fingers beside a drain column always belong
+to one device, so a finger-by-finger interleave would need broken diffusion
+and a longer tail. The output half takes its gates from a poly bar above the
+row and the dummy half from one below. The cascode's drain columns and the
+switch's source columns share one Metal2 strap, under 25 um long.
+
+ptap1 strips run between the DOWN rows and tie to vss only. ntap1 strips,
+1 um wide, run between the UP rows and tie to vdda, because the PDK's
+latch-up rule LU.a asks for an n-well tie within 20 um of every PMOS.
+
+The table below gives the capacitance that Magic extracts on the nodes of
+the two stacks (``signoff extract``, build/extracted/cp_core.spice), beside
+the wire loads that the schematic carried before. Most of it couples a node
+to the other terminals of its own devices, because the source and drain
+columns of a multi-finger device run side by side over the whole finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted (fF)
+     - Of it to vdda and vss (fF)
+     - Former wire load (fF)
+   * - uptail
+     - 49.2
+     - 1.8
+     - none
+   * - dntail
+     - 23.8
+     - 1.1
+     - none
+   * - upmid
+     - 219
+     - 93
+     - 24
+   * - dnmid
+     - 172
+     - 69
+     - 24
+   * - pgate
+     - 354
+     - 261
+     - 30
+   * - ngate
+     - 393
+     - 303
+     - 30
+
+The schematic had no wire load on the tail nodes, so the architecture's tail
+budget of 1.5 times that load cannot be applied as written. Against the
+24 fF of the mid nodes (36 fF), dntail meets it and uptail does not. Of the
+49 fF on uptail, 25 fF couples to the source columns of the 16-finger
+cascode (``upmid``), 7 fF to its gates (``pcas``) and 12 fF to the switch
+drains. The gain and noise benches of the macro on this extraction, with the
+other blocks as schematics, give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope (nA/ps)
+     - Local slope, leading (%)
+     - Local slope, lagging (%)
+     - Intercept (ps)
+     - Noise floor (dBc/Hz)
+   * - tt, 3.3 V, 27 C
+     - 79.14
+     - 4.33
+     - 4.21
+     - -1.42
+     - -112.10
+   * - tt, schematic
+     - 79.91
+     - 8.10
+     - 6.27
+     - 9.9
+     - -112.04
+
+The cell's own configuration, ``signoff/cp_core.toml``, runs DRC, LVS and
+one row on the extraction, mirror_ratio (``benches/cp_core/mirror.sp``). Its
+run gives the worst ratio errors in the table below, each over cpout and
+dummy held at 0.6, 1.5 and 2.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP mirror (%)
+     - DOWN mirror (%)
+   * - tt, 3.3 V, 27 C
+     - 0.026
+     - 0.364
+   * - ss, 3.0 V, -40 C
+     - 0.026
+     - 0.308
+   * - ff, 3.6 V, 85 C
+     - 0.039
+     - 0.390
+
 2 Design failures
 =================
 
@@ -265,3 +394,16 @@ cause is given first, then the fix.
   default 5 ps step cap, above the architecture's 15 minute limit a run. A
   20 ps cap gives the same peak and mean phase error within 0.01 ps and
   takes about 10 minutes.
+
+2.6 cp_core layout
+------------------
+
+- The first layout had n-well ties only above the UP array and below the UP
+  stack. The PDK's latch-up rule LU.a (an n-well tie within 20 um of every
+  PMOS) failed at five places, among them the reference cascode, the UP
+  cascode and the centre of the lowest UP row. ntap1 strips now run between
+  the rows, which raised the UP row pitch from 23.4 to 25.2 um.
+- LVS found ``vss`` shorted to ``ngate_raw``. The via stack that ties the
+  bottom plate of the ``ncas`` capacitor to the ptap1 strip above the DOWN
+  array touched, on Metal2, the ``ngate_raw`` line of the upper DOWN row. The
+  stack was moved 0.7 um up.

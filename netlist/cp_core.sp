@@ -69,12 +69,4 @@ xncasdiode  ncas  ncas  vss   vss   sg13_hv_nmos  w=2.5u l=2u ng=1   ; 12.5 uA, 
 xpcasdecap  pcas  vdda  cap_cmim  w=26u l=26u                        ; 1 pF, holds pcas against switch kick
 xncasdecap  ncas  vss   cap_cmim  w=26u l=26u                        ; 1 pF, holds ncas against switch kick
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwireupgate    pgate   vdda  cparasitic  c=30f   ; 150 um across the UP array
-xwiredngate    ngate   vss   cparasitic  c=30f   ; 150 um across the DOWN array
-xwireupmid     upmid   vdda  cparasitic  c=24f   ; 120 um of drain strap
-xwiredownmid   dnmid   vss   cparasitic  c=24f   ; 120 um of drain strap
-
 .ends cp_core
