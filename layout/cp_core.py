@@ -185,72 +185,72 @@ def gate_lines(ys, finger, offset):
 # UP stack: cascode diode, reference cascode, cascode, steering pair
 # ============================================================================
 
-pdiode = Mos("pmosHV", -1.34, 0, 6.5, 2, 1)
-prefcas = Mos("pmosHV", -7.9, 0, 40, 0.45, 2)
-pcascode = Mos("pmosHV", 3.4, 0, 320, 0.45, 16)
-pswitch = Mos("pmosHV", 17.6, 0, 120, 0.45, 12)
+pcasdiode = Mos("pmosHV", -1.34, 0, 6.5, 2, 1)
+uprefcas = Mos("pmosHV", -7.9, 0, 40, 0.45, 2)
+upcas = Mos("pmosHV", 3.4, 0, 320, 0.45, 16)
+upswitch = Mos("pmosHV", 17.6, 0, 120, 0.45, 12)
 
-pcas_line = line(-46.5, 21.0, pcascode.x2, 21.6)
-pdiode.strap([0], 0.2, 3.0, -3.0, 3.0)
-bar = pdiode.bar(0, 0)
-pdiode.tie(1, bar)
-pdiode.riser(pdiode.columns[1], bar, pcas_line)
+pcas_line = line(-46.5, 21.0, upcas.x2, 21.6)
+pcasdiode.strap([0], 0.2, 3.0, -3.0, 3.0)
+bar = pcasdiode.bar(0, 0)
+pcasdiode.tie(1, bar)
+pcasdiode.riser(pcasdiode.columns[1], bar, pcas_line)
 
-prefcas.strap([0, 2], 0.2, 9.4, -8.6, -5.0)
-prefcas.strap([1], 10.0, 19.8, -8.6, -5.0)
-prefcas.riser(prefcas.columns[1], prefcas.bar(0, 1), pcas_line)
+uprefcas.strap([0, 2], 0.2, 9.4, -8.6, -5.0)
+uprefcas.strap([1], 10.0, 19.8, -8.6, -5.0)
+uprefcas.riser(uprefcas.columns[1], uprefcas.bar(0, 1), pcas_line)
 
-bar = pcascode.bar(0, 15)
+bar = upcas.bar(0, 15)
 for index in (3, 7, 11, 15):
-    pcascode.riser(pcascode.columns[index], bar, pcas_line)
-pcascode.strap(range(0, 17, 2), 3.6, 8.0)
-pcascode.strap(range(1, 17, 2), 0.2, 3.0, pcascode.x1, pswitch.x2)
+    upcas.riser(upcas.columns[index], bar, pcas_line)
+upcas.strap(range(0, 17, 2), 3.6, 8.0)
+upcas.strap(range(1, 17, 2), 0.2, 3.0, upcas.x1, upswitch.x2)
 
 # Pairs alternate output and dummy; output gates (upb) from the top bar,
 # dummy gates (up) from the bottom bar
-upb_line = line(pswitch.x1, 11.0, pswitch.x2, 11.6)
-up_line = line(pswitch.x1, -1.6, pswitch.x2, -1.0)
+upb_line = line(upswitch.x1, 11.0, upswitch.x2, 11.6)
+up_line = line(upswitch.x1, -1.6, upswitch.x2, -1.0)
 for pair in range(6):
     side = "top" if pair % 2 == 0 else "bottom"
-    pswitch.riser(pswitch.columns[2 * pair + 1], pswitch.bar(2 * pair, 2 * pair + 1, side),
+    upswitch.riser(upswitch.columns[2 * pair + 1], upswitch.bar(2 * pair, 2 * pair + 1, side),
                   upb_line if side == "top" else up_line)
-pswitch.strap(range(0, 13, 2), 0.2, 3.0)
-pswitch.strap([1, 5, 9], 3.6, 6.4)
-pswitch.strap([3, 7, 11], 7.0, 9.8)
+upswitch.strap(range(0, 13, 2), 0.2, 3.0)
+upswitch.strap([1, 5, 9], 3.6, 6.4)
+upswitch.strap([3, 7, 11], 7.0, 9.8)
 
 # ============================================================================
 # DOWN stack: cascode diode, reference cascode, cascode, steering pair
 # ============================================================================
 
 y = STACK_DOWN
-ndiode = Mos("nmosHV", -1.34, y, 2.5, 2, 1)
-nrefcas = Mos("nmosHV", -7.5, y, 20, 0.45, 1)
-ncascode = Mos("nmosHV", 9.6, y, 160, 0.45, 8)
-nswitch = Mos("nmosHV", 17.3, y, 40, 0.45, 4)
+ncasdiode = Mos("nmosHV", -1.34, y, 2.5, 2, 1)
+dnrefcas = Mos("nmosHV", -7.5, y, 20, 0.45, 1)
+dncas = Mos("nmosHV", 9.6, y, 160, 0.45, 8)
+dnswitch = Mos("nmosHV", 17.3, y, 40, 0.45, 4)
 
-ncas_line = line(-46.5, y + 21.0, ncascode.x2, y + 21.6)
-ndiode.strap([0], y + 0.2, y + 2.3, -3.0, 3.0)
-bar = ndiode.bar(0, 0)
-ndiode.tie(1, bar)
-ndiode.riser(ndiode.columns[1], bar, ncas_line)
+ncas_line = line(-46.5, y + 21.0, dncas.x2, y + 21.6)
+ncasdiode.strap([0], y + 0.2, y + 2.3, -3.0, 3.0)
+bar = ncasdiode.bar(0, 0)
+ncasdiode.tie(1, bar)
+ncasdiode.riser(ncasdiode.columns[1], bar, ncas_line)
 
-nrefcas.strap([0], y + 0.2, y + 9.4, -8.6, -5.0)
-nrefcas.strap([1], y + 10.0, y + 19.8, -8.6, -5.0)
-nrefcas.riser(sum(nrefcas.gates[0]) / 2, nrefcas.bar(0, 0), ncas_line)
+dnrefcas.strap([0], y + 0.2, y + 9.4, -8.6, -5.0)
+dnrefcas.strap([1], y + 10.0, y + 19.8, -8.6, -5.0)
+dnrefcas.riser(sum(dnrefcas.gates[0]) / 2, dnrefcas.bar(0, 0), ncas_line)
 
-bar = ncascode.bar(0, 7)
+bar = dncas.bar(0, 7)
 for index in (1, 5):
-    ncascode.riser(ncascode.columns[index], bar, ncas_line)
-ncascode.strap(range(0, 9, 2), y + 3.6, y + 8.0)
-ncascode.strap(range(1, 9, 2), y + 0.2, y + 3.0, ncascode.x1, nswitch.x2)
+    dncas.riser(dncas.columns[index], bar, ncas_line)
+dncas.strap(range(0, 9, 2), y + 3.6, y + 8.0)
+dncas.strap(range(1, 9, 2), y + 0.2, y + 3.0, dncas.x1, dnswitch.x2)
 
-dn_line = line(nswitch.x1, y + 11.0, nswitch.x2, y + 11.6)
-dnb_line = line(nswitch.x1, y - 1.6, nswitch.x2, y - 1.0)
-nswitch.riser(nswitch.columns[1], nswitch.bar(0, 1, "top"), dn_line)
-nswitch.riser(nswitch.columns[3], nswitch.bar(2, 3, "bottom"), dnb_line)
-nswitch.strap([0, 2, 4], y + 0.2, y + 3.0)
-nswitch.strap([1], y + 3.6, y + 6.4, nswitch.x1, 22.0)
-nswitch.strap([3], y + 7.0, y + 9.8, nswitch.x1, 22.0)
+dn_line = line(dnswitch.x1, y + 11.0, dnswitch.x2, y + 11.6)
+dnb_line = line(dnswitch.x1, y - 1.6, dnswitch.x2, y - 1.0)
+dnswitch.riser(dnswitch.columns[1], dnswitch.bar(0, 1, "top"), dn_line)
+dnswitch.riser(dnswitch.columns[3], dnswitch.bar(2, 3, "bottom"), dnb_line)
+dnswitch.strap([0, 2, 4], y + 0.2, y + 3.0)
+dnswitch.strap([1], y + 3.6, y + 6.4, dnswitch.x1, 22.0)
+dnswitch.strap([3], y + 7.0, y + 9.8, dnswitch.x1, 22.0)
 
 # ============================================================================
 # Taps
@@ -269,12 +269,15 @@ for y in PTAPS:
 # Trunks
 # ============================================================================
 
-trunk(-3.0, 3.0, -3.8, NTAPS[-1] + 1.0, rows(UP_Y, UP_STRAPS, 0) + [(0.2, 3.0)] + [(n, n + 1.0) for n in NTAPS])
+# UP: vdda, upmid, uprefmid, pgate_raw, pgate
+trunk(-3.0, 3.0, -3.8, NTAPS[-1] + 1.0, rows(UP_Y, UP_STRAPS, 0) + [(0.2, 3.0)]
+      + [(n, n + 1.0) for n in NTAPS])
 trunk(3.6, 9.6, 3.6, UP_Y[-1] + 15.6, rows(UP_Y, UP_STRAPS, 1) + [(3.6, 8.0)])
 trunk(-6.6, -5.6, 0.2, UP_Y[-1] + 19.8, rows(UP_Y, UP_STRAPS, 2) + [(0.2, 9.4)])
 trunk(-8.2, -7.2, 10.0, UP_Y[-1] + 22.8, gate_lines(UP_Y, 20, 2.2) + [(10.0, 19.8)])
 trunk(10.2, 11.2, UP_Y[0] + 21.0, UP_Y[-1] + 21.6, gate_lines(UP_Y, 20, 1.0))
 
+# DOWN: vss, dnmid, dnrefmid, ngate_raw, ngate
 y = STACK_DOWN
 trunk(-3.0, 3.0, -94.0, -6.0, rows(DOWN_Y, DOWN_STRAPS, 0) + [(y + 0.2, y + 2.3)]
       + [(p, p + 1.0) for p in PTAPS])
@@ -312,7 +315,7 @@ rect("Metal2", -46.5, -25.5, -43.5, STACK_DOWN + 21.6)
 # ============================================================================
 
 rect("NWell", -31.0, -4.5, 31.0, NTAPS[-1] + 2.2)
-rect("pSD", -8.1, -0.4, pswitch.x2 + 0.18, 20.4)
+rect("pSD", -8.1, -0.4, upswitch.x2 + 0.18, 20.4)
 rect("ThickGateOx", -40.0, -95.0, 40.0, NTAPS[-1] + 3.0)
 
 # ============================================================================
@@ -321,10 +324,10 @@ rect("ThickGateOx", -40.0, -95.0, 40.0, NTAPS[-1] + 3.0)
 
 pin("vdda", "Metal3", -3.0, NTAPS[-1], 3.0, NTAPS[-1] + 1.0)
 pin("vss", "Metal3", -3.0, -94.0, 3.0, -93.0)
-pin("up", "Metal2", pswitch.x1, -1.6, pswitch.x2, -1.0)
-pin("upb", "Metal2", pswitch.x1, 11.0, pswitch.x2, 11.6)
-pin("dn", "Metal2", nswitch.x1, STACK_DOWN + 11.0, nswitch.x2, STACK_DOWN + 11.6)
-pin("dnb", "Metal2", nswitch.x1, STACK_DOWN - 1.6, nswitch.x2, STACK_DOWN - 1.0)
+pin("up", "Metal2", upswitch.x1, -1.6, upswitch.x2, -1.0)
+pin("upb", "Metal2", upswitch.x1, 11.0, upswitch.x2, 11.6)
+pin("dn", "Metal2", dnswitch.x1, STACK_DOWN + 11.0, dnswitch.x2, STACK_DOWN + 11.6)
+pin("dnb", "Metal2", dnswitch.x1, STACK_DOWN - 1.6, dnswitch.x2, STACK_DOWN - 1.0)
 pin("cpout", "Metal3", 18.0, -10.0, 19.4, -9.0)
 pin("dummy", "Metal3", 20.2, -10.0, 21.6, -9.0)
 pin("pgate_raw", "Metal3", -8.2, UP_Y[-1] + 21.8, -7.2, UP_Y[-1] + 22.8)
