@@ -195,7 +195,10 @@ budget of 1.5 times that load cannot be applied as written. Against the
 49 fF on uptail, 25 fF couples to the source columns of the 16-finger
 cascode (``upmid``), 7 fF to its gates (``pcas``) and 12 fF to the switch
 drains. The gain and noise benches of the macro on this extraction, with the
-other blocks as schematics, give the figures below.
+other blocks as schematics, give the figures below (``signoff sim``, one
+corner a run), with the schematic figures of the signoff run of 22 December
+2026 in parentheses. The dead zone is about halved and the slope is about
+1 % lower. The zero-error intercept moves by 10 to 13 ps and changes sign.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +210,23 @@ other blocks as schematics, give the figures below.
      - Intercept (ps)
      - Noise floor (dBc/Hz)
    * - tt, 3.3 V, 27 C
-     - 79.14
-     - 4.33
-     - 4.21
-     - -1.42
-     - -112.10
-   * - tt, schematic
-     - 79.91
-     - 8.10
-     - 6.27
-     - 9.9
-     - -112.04
+     - 79.14 (79.91)
+     - 4.33 (8.10)
+     - 4.21 (6.27)
+     - -1.42 (9.9)
+     - -112.10 (-112.04)
+   * - ss, 3.0 V, -40 C
+     - 79.81 (80.42)
+     - 3.42 (6.84)
+     - 3.22 (5.08)
+     - -2.75 (7.6)
+     -
+   * - ff, 3.6 V, 85 C
+     - 78.84 (79.82)
+     - 4.47 (9.30)
+     - 5.15 (7.09)
+     - -6.17 (6.9)
+     -
 
 The cell's own configuration, ``signoff/cp_core.toml``, runs DRC, LVS and
 one row on the extraction, mirror_ratio (``benches/cp_core/mirror.sp``). Its

@@ -113,6 +113,13 @@ The tests of the production trim and of the bench measurements::
 (acquire, lock, gain, trim, range, startup, settle, noise, supply,
 stability), and ``make signoff`` runs the whole sign-off.
 
+``make layout`` draws the layouts from the scripts under ``layout/`` into
+``build/gds``. It must run before any sign-off run, because cp_core is
+simulated from its extraction. The picture of the pump core in
+``doc/cp_core_layout.png`` is made with the KLayout Python module::
+
+    python tools/render_layout.py build/gds/cp_core.gds doc/cp_core_layout.png
+
 5 Sign-off
 ----------
 
@@ -124,6 +131,10 @@ failing item is listed in ``signoff/pending``, which CI prints. The project
 also needs ngspice and the IHP SG13G2 kit under ``$PDK_ROOT``. Python
 packages (pytest, NumPy, Matplotlib) are installed from PyPI into
 ``build/venv`` by ``make venv``, which ``make test`` and ``make demo`` call.
+
+The drawn pump core also has a configuration of its own,
+``signoff/cp_core.toml``, which checks its DRC and LVS and holds one row on
+the cell alone, the ratio of both mirrors on the extraction.
 
 6 Simulation time
 -----------------
