@@ -199,6 +199,11 @@ other blocks as schematics, give the figures below (``signoff sim``, one
 corner a run), with the schematic figures of the signoff run of 22 December
 2026 in parentheses. The dead zone is about halved and the slope is about
 1 % lower. The zero-error intercept moves by 10 to 13 ps and changes sign.
+The peak phase error in lock is 3.2 ps at typical and 5.2 ps at the slow
+corner (9.6 and 6.6 ps on the schematic). Every row of the macro that has a
+bench held in that run at every corner. Transient benches run 40 to 50 %
+longer on the extraction (lock 16 to 17 minutes a corner, gain 9 to 11),
+because every finger is a device of its own.
 
 .. list-table::
    :header-rows: 1

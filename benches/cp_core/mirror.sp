@@ -61,8 +61,8 @@ foreach hold 0.6 1.5 2.4
   set dnb = "$&error"
 
   echo "held at $hold V: UP $upa and $upb %, DOWN $dna and $dnb %"
-  foreach error $upa $upb $dna $dnb
-    let size = abs($error)
+  foreach value $upa $upb $dna $dnb
+    let size = abs($value)
     if size > $worst
       set worst = "$&size"
     end
