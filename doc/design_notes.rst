@@ -115,6 +115,149 @@ intercept is 0.25, -2.67 and -3.16 ps (tt, ss, ff), and the lock bench at
 tt reads a peak phase error of 0.62 ps and a mean of -0.49 ps (signoff sim,
 schematic, 22 December 2026).
 
+1.7 Pump core layout
+--------------------
+
+cp_core is drawn by ``layout/cp_core.py`` (``make layout``) from the PDK's
+pmosHV, nmosHV, cmim, ntap1 and ptap1 PCells and strapped by hand on Metal1
+to Metal3. The cell is 22750 um2. The picture below is made by
+``tools/render_layout.py``.
+
+.. image:: cp_core_layout.png
+   :width: 400
+
+Each mirror is one array of rows. A row is one PCell of 22 fingers in one
+diffusion: a dummy pair at each end, four output pairs, the reference pair
+and four more output pairs. The two fingers of a pair share a drain column,
+and every finger has a finger of the same length on both sides. The UP array
+has three rows of 20 um fingers and the DOWN array two rows of 25 um
+fingers, so each unit is one finger pair in every row. The reference pairs
+stand in the centre column, which puts the centroids of the reference and of
+the outputs on the array centre in x and y. Dummies have gate, source and
+drain on the supply.
+
+The source strap of each row is Metal2, 9.2 um (UP) and 11.2 um (DOWN)
+wide, fed at the row centre by a 6 um Metal3 trunk that carries the whole
+array current. With 103 mohm per square for Metal2, the mean output source
+sits about 4.5 uV (UP) and 9 uV (DOWN) from the reference source, against the
+50 uV of the architecture. These are hand estimates, because the extraction
+holds capacitance only.
+
+Each steering pair is one PCell whose drain columns alternate between
+``cpout`` and ``dummy`` pair by pair, three pairs a side in the UP switch and
+one in the DOWN switch. The two fingers beside a drain column always belong
+to one device, so a finger-by-finger interleave would need broken diffusion
+and a longer tail. The output half takes its gates from a poly bar above the
+row and the dummy half from one below. The cascode's drain columns and the
+switch's source columns share one Metal2 strap, under 25 um long.
+
+ptap1 strips run between the DOWN rows and tie to vss only. ntap1 strips,
+1 um wide, run between the UP rows and tie to vdda, because the PDK's
+latch-up rule LU.a asks for an n-well tie within 20 um of every PMOS.
+
+The table below gives the capacitance that Magic extracts on the nodes of
+the two stacks (``signoff extract``, build/extracted/cp_core.spice), beside
+the wire loads that the schematic carried before. Most of it couples a node
+to the other terminals of its own devices, because the source and drain
+columns of a multi-finger device run side by side over the whole finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted (fF)
+     - Of it to vdda and vss (fF)
+     - Former wire load (fF)
+   * - uptail
+     - 49.2
+     - 1.8
+     - none
+   * - dntail
+     - 23.8
+     - 1.1
+     - none
+   * - upmid
+     - 219
+     - 93
+     - 24
+   * - dnmid
+     - 172
+     - 69
+     - 24
+   * - pgate
+     - 354
+     - 261
+     - 30
+   * - ngate
+     - 393
+     - 303
+     - 30
+
+The schematic had no wire load on the tail nodes, so the architecture's tail
+budget of 1.5 times that load cannot be applied as written. Against the
+24 fF of the mid nodes (36 fF), dntail meets it and uptail does not. Of the
+49 fF on uptail, 25 fF couples to the source columns of the 16-finger
+cascode (``upmid``), 7 fF to its gates (``pcas``) and 12 fF to the switch
+drains. The gain and noise benches of the macro on this extraction, with the
+other blocks as schematics, give the figures below (``signoff sim``, one
+corner a run), with the schematic figures of the signoff run of 22 December
+2026 in parentheses. The dead zone is about halved and the slope is about
+1 % lower. The zero-error intercept moves by 10 to 13 ps and changes sign.
+The peak phase error in lock is 3.2 ps at typical and 5.2 ps at the slow
+corner (9.6 and 6.6 ps on the schematic). Every row of the macro that has a
+bench held in that run at every corner. Transient benches run 40 to 50 %
+longer on the extraction (lock 16 to 17 minutes a corner, gain 9 to 11),
+because every finger is a device of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope (nA/ps)
+     - Local slope, leading (%)
+     - Local slope, lagging (%)
+     - Intercept (ps)
+     - Noise floor (dBc/Hz)
+   * - tt, 3.3 V, 27 C
+     - 79.14 (79.91)
+     - 4.33 (8.10)
+     - 4.21 (6.27)
+     - -1.42 (9.9)
+     - -112.10 (-112.04)
+   * - ss, 3.0 V, -40 C
+     - 79.81 (80.42)
+     - 3.42 (6.84)
+     - 3.22 (5.08)
+     - -2.75 (7.6)
+     -
+   * - ff, 3.6 V, 85 C
+     - 78.84 (79.82)
+     - 4.47 (9.30)
+     - 5.15 (7.09)
+     - -6.17 (6.9)
+     -
+
+The cell's own configuration, ``signoff/cp_core.toml``, runs DRC, LVS and
+one row on the extraction, mirror_ratio (``benches/cp_core/mirror.sp``). Its
+run gives the worst ratio errors in the table below, each over cpout and
+dummy held at 0.6, 1.5 and 2.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP mirror (%)
+     - DOWN mirror (%)
+   * - tt, 3.3 V, 27 C
+     - 0.026
+     - 0.364
+   * - ss, 3.0 V, -40 C
+     - 0.026
+     - 0.308
+   * - ff, 3.6 V, 85 C
+     - 0.039
+     - 0.390
+
 2 Design failures
 =================
 
@@ -591,3 +734,16 @@ read 8.25 and 6.14 %).
   below each middle row and the shifts mirror about it, so every group's
   centroid is on the array's centre, measured on the drawn GDS. The cell
   takes 55,879 um2.
+
+2.8 cp_core layout
+------------------
+
+- The first layout had n-well ties only above the UP array and below the UP
+  stack. The PDK's latch-up rule LU.a (an n-well tie within 20 um of every
+  PMOS) failed at five places, among them the reference cascode, the UP
+  cascode and the centre of the lowest UP row. ntap1 strips now run between
+  the rows, which raised the UP row pitch from 23.4 to 25.2 um.
+- LVS found ``vss`` shorted to ``ngate_raw``. The via stack that ties the
+  bottom plate of the ``ncas`` capacitor to the ptap1 strip above the DOWN
+  array touched, on Metal2, the ``ngate_raw`` line of the upper DOWN row. The
+  stack was moved 0.7 um up.
