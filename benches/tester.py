@@ -17,6 +17,11 @@ TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
 START_OFFSETS = (0.0, 0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
 FINE_STEP = 5.0
+FINE_OFFSETS = (0.0, 3.0, -3.0)
+
+# The gate filters carry only leakage at DC, a few uV at 85 C. A point with
+# more across them is false: a cold start can end there and stay.
+SETTLED_V = 20e-6
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -129,34 +134,59 @@ class Session:
         that it starts from a converged solution nearby. From a zero start
         some mismatch samples find no operating point, and which ones
         depends on the starting temperature, so a failed sweep is retried
-        from a slightly different start."""
+        from a slightly different start. A point whose filtered gates sit
+        away from their raw gates is false and is retried the same way."""
         for offset in START_OFFSETS:
             start = TESTER_TEMP + offset
             if start == self.temp:
                 command = "op"
             else:
                 command = f"dc temp {start} {self.temp} {self.temp - start}"
-            try:
-                self.run(command)
-            except SimulationError as error:
-                failure = error
-                continue
-            self.swept = command != "op"
-            if command == "op":
-                return 1e6 * self.value("i(vsense)")
-            return self.last_point_ua()
+            result = self.reach(command)
+            if result is None:
+                return 1e6 * self.last_value("i(vsense)")
+            failure = result
         raise failure
 
     def net_ua_fine(self):
         """Net current reached the second way, by steps of 5 C or less.
 
         The sweep runs from 27 C to the corner, or down to 27 C from 37 C
-        for a tester point. Agreement with net_ua shows that the point is
-        converged and not one of two solutions."""
+        for a tester point, with nearby starts if that one fails. Agreement
+        with net_ua shows that the point is converged and not one of two
+        solutions."""
         start = TESTER_TEMP if self.temp != TESTER_TEMP else TESTER_TEMP + 10
-        steps = math.ceil(abs(self.temp - start) / FINE_STEP)
-        self.run(f"dc temp {start} {self.temp} {(self.temp - start) / steps}")
-        return self.last_point_ua()
+        for offset in FINE_OFFSETS:
+            first = start + offset
+            steps = math.ceil(abs(self.temp - first) / FINE_STEP)
+            result = self.reach(f"dc temp {first} {self.temp} {(self.temp - first) / steps}")
+            if result is None:
+                return 1e6 * self.last_value("i(vsense)")
+            failure = result
+        raise failure
+
+    def reach(self, command):
+        """Run one analysis; return the failure, or None for a true point."""
+        try:
+            self.run(command)
+        except SimulationError as error:
+            return error
+        self.swept = command != "op"
+        for gate in ("pgate", "ngate"):
+            across = self.last_value(f"v(xdut.{gate}) - v(xdut.{gate}_raw)")
+            if abs(across) > SETTLED_V:
+                return SimulationError(f"'{command}': false point, {gate} sits "
+                                       f"{1e6 * across:.1f} uV from {gate}_raw")
+        return None
+
+    def last_value(self, expression):
+        """Value of expression at the last point of the analysis.
+
+        An operating point leaves scalars, which ngspice will not index."""
+        self.run(f"let last = {expression}")
+        if self.swept:
+            self.run("let last = last[length(last)-1]")
+        return self.value("last")
 
     def vtune_sweep(self, points):
         """Net current over VTUNE at the present code and condition.
@@ -180,18 +210,8 @@ class Session:
         return sorted(set(results), key=lambda item: item[1])
 
     def last_point_mv(self, node):
-        """Voltage of node against cpout at the last point, in mV.
-
-        An operating point leaves scalars, which ngspice will not index."""
-        if self.swept:
-            self.run(f"let node = v({node})[length(v({node}))-1] - v(cpout)[length(v(cpout))-1]")
-        else:
-            self.run(f"let node = v({node}) - v(cpout)")
-        return 1e3 * self.value("node")
-
-    def last_point_ua(self):
-        self.run("let net = i(vsense)[length(i(vsense))-1]")
-        return 1e6 * self.value("net")
+        """Voltage of node against cpout at the last point, in mV."""
+        return 1e3 * self.last_value(f"v({node}) - v(cpout)")
 
     def close(self):
         try:

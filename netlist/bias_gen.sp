@@ -67,13 +67,13 @@ xchargeinvp charge    readyb    vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u    
 xrdelay     charge    por       vss             rhigh  w=0.5u l=140u b=27       ; 12.8 Mohm, 97 us with xcdelay
 xcdelay     por       vss                       cap_cmim w=72u l=70u            ; 7.6 pF, one PCell
 
-* Stacked inverter with long devices on the slow ramp of por. It has no
+* Inverter of long single devices on the slow ramp of por. It has no
 * hysteresis: a Schmitt trigger here folded the DC solution path, and gmin
-* stepping lost the operating point of the whole macro in some samples.
-xholdp1     holdp     por       vdda      vdda  sg13_hv_pmos  w=1u   l=10u       ; long, limits the crowbar current
-xholdp2     hold      por       holdp     vdda  sg13_hv_pmos  w=1u   l=10u       ; long, limits the crowbar current
-xholdn2     hold      por       holdn     vss   sg13_hv_nmos  w=1u   l=10u       ; long, limits the crowbar current
-xholdn1     holdn     por       vss       vss   sg13_hv_nmos  w=1u   l=10u       ; long, limits the crowbar current
+* stepping lost the operating point of the whole macro in some samples. Do
+* not split the PMOS into a stack: once por is high, the node between two
+* off devices floats, and its two DC states moved pgate by 1 mV.
+xholdp      hold      por       vdda      vdda  sg13_hv_pmos  w=1u   l=20u       ; long, limits the crowbar current
+xholdn      hold      por       vss       vss   sg13_hv_nmos  w=1u   l=20u       ; long, limits the crowbar current
 xholdbn     holdb     hold      vss       vss   sg13_hv_nmos  w=1u   l=0.45u     ; minimum
 xholdbp     holdb     hold      vdda      vdda  sg13_hv_pmos  w=2u   l=0.45u     ; minimum
 
