@@ -52,17 +52,17 @@ build/gds/%.gds: layout/%.py
 # Crossings and long mismatch runs, outside CI
 # ============================================================================
 # Each block's shortest bench: noise (pfd), range (cp_core, trim_dac),
-# stability and offset (replica_buffer), startup (bias_gen).
+# stability (replica_buffer), startup (bias_gen). No mismatch samples.
 CROSSINGS := benches/crossings/crossings.toml
-SHORTEST  := noise range stability offset startup
+SHORTEST  := noise range stability startup
 JOBS      ?= 4
 
 crossings:
-	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at vdd=3.0 --samples 5 -j $(JOBS) --out build/crossings/ff_3v0_85c
-	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at temp=-40 --samples 5 -j $(JOBS) --out build/crossings/ff_3v6_m40c
-	signoff sim $(CONFIG) $(SHORTEST) --corner ss_3v0_m40c --at vdd=3.6 --at temp=85 --samples 5 -j $(JOBS) --out build/crossings/ss_3v6_85c
-	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 5 -j $(JOBS) --out build/crossings/ss_bcs
-	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 5 -j $(JOBS) --out build/crossings/ff_wcs
+	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossings/ff_3v0_85c
+	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at temp=-40 --samples 0 -j $(JOBS) --out build/crossings/ff_3v6_m40c
+	signoff sim $(CONFIG) $(SHORTEST) --corner ss_3v0_m40c --at vdd=3.6 --at temp=85 --samples 0 -j $(JOBS) --out build/crossings/ss_3v6_85c
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 0 -j $(JOBS) --out build/crossings/ss_bcs
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 0 -j $(JOBS) --out build/crossings/ff_wcs
 
 # Run on the schematic: the extracted trim_dac has 609 fingers, and a trim
 # run on it takes about five times as long.

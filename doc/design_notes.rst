@@ -431,22 +431,43 @@ the fix.
   15, 4.9 uA off the DAC law. The DC solution was false, not the circuit.
   A replay of that read through the tester's session with ngspice's
   default abstol and vntol left pgate 0.96 mV below pgate_raw and ngate
-  0.40 mV below ngate_raw, although no current flows in their 18.2 Mohm
+  0.40 mV below ngate_raw, although only leakage flows in their 18.2 Mohm
   filter resistors at DC, and 1 mV on a source gate is about 5 uA. With
   abstol 1e-15 and vntol 1e-9 the same replay gives -1.2379 uA with both
-  filters within 1 uV, on the DAC law, and a fresh operating point from a
-  zero start gives the same figure. The tester's fixture now carries those
-  tolerances, and the trim bench prints the net current at the codes
-  around the chosen one, with each code's departure from the DAC law.
+  filters within 1 uV, on the DAC law. Tight tolerances were not the whole
+  cure. A trim run of the first 46 of 200 samples at ss_3v0_m40c
+  (schematic, stopped there) found two more false points with them:
+  sample 11 read code 16 2.46 steps off the law at -40 C, and sample 4
+  read +0.21 uA by the tester's operating point at 27 C but +4.21 uA when
+  27 C was reached from 37 C. Both had a filtered gate about 1 mV from its
+  raw gate. A dump of every node of sample 4 in both solutions showed the
+  other difference, the node between the two series PMOS devices of the
+  power-on inverter in bias_gen: 2.13 V in one solution and 0.01 V in the
+  other. Once por is high both devices are off and the node floats, in
+  silicon as in simulation. The inverter now uses one 1/20 um device on
+  each side, which limits the crowbar current as the stacks did. With the
+  node gone, sample 11 follows the DAC law (worst departure 0.11 step over
+  48 samples). Sample 4 still reached the false point from 37 C, with the
+  filtered gates 0.97 mV and 0.33 mV off and por 0.26 mV below its
+  resistor's other end, all three behind rhigh resistors. A 6 ms
+  transient started from the tester's point stayed there, and operating
+  points at 17, 37, 85 and -40 C all have the gates within 6 uV of their
+  raw gates, so the point reached from 37 C is the false one. The tester therefore rejects any point whose filtered gates
+  sit more than 20 uV from their raw gates and reaches it again from
+  another start. The trim bench prints the net current at code 16 and the
+  codes around the chosen one, with each code's departure from the DAC law.
 - A second way of reaching each tester point is run on every sample. The
   tester reads at 27 C by an operating point, and at a corner by a
-  two-point temperature sweep from 27 C. The second way is a sweep in 1 C
-  steps (from 37 C down for a tester point). For sample 2 at ss_3v0_m40c,
-  code 14 read 4.206 uA by a plain operating point and 4.374 uA by the
-  sweep. The plain operating point had been taken at 27 C, because the
-  tester's reset restores 27 C, and at -40 C both ways give 4.374 uA. In
-  the trim run of three samples at ss_3v0_m40c, the two ways agree within
-  0.00005 uA. The project row tester_reach holds every sample to 0.05 uA.
+  two-point temperature sweep from 27 C. The second way is a sweep in
+  steps of 5 C or less (from 37 C down for a tester point). For sample 2
+  at ss_3v0_m40c, code 14 read 4.206 uA by a plain operating point and
+  4.374 uA by the sweep. The plain operating point had been taken at 27 C,
+  because the tester's reset restores 27 C, and at -40 C both ways give
+  4.374 uA. With the false-point check, the trim run of 48 samples at
+  ss_3v0_m40c (schematic) reads the same current both ways at code 16 and
+  the trimmed code, at the tester and at the corner, for every sample
+  (tester_reach 0.00000 uA against 0.05). The project row tester_reach
+  holds every sample of every corner to 0.05 uA.
 - Moving the benches onto one fixture include first gave a false tester
   read. The trim pins carried their levels in PWL sources (for the code
   step of the settle bench), and a plain operating point that fails its
@@ -704,6 +725,18 @@ zero-error intercept 0.25, -2.67 and -3.16 ps. With 20 fF added from
 uptail and from dntail to vss in a scratch copy of cp_core, the gain bench
 at ff reads 8.15 % and 6.14 % (the kept drivers with the 3.5 um resistor
 read 8.25 and 6.14 %).
+
+The noise of the slow-hot floor was also attacked at its sources. The
+device shares of the noise bench at ss, 3.0 V, 85 C and VTUNE 0.6 V put
+the ncas diode of cp_core first (7.7 %), and the devices that feed it in
+bias_gen (xncassrc, xhelpsink, xhelpdiode) at 2.5 % each, because the DOWN
+source is close to the edge of saturation there and the cascode gate noise
+reaches the output. A diode of 10/8 um in place of 2.5/2 um, in a scratch
+copy with the final pfd and trim_dac extracted, brought its share to
+2.8 % and the floor to -110.66 dBc/Hz, still short of -111. It was not
+kept, because the drawn core would have to be redrawn for 0.13 dB. The
+floor holds the -110 dBc/Hz limit with the margin given in the README's
+results, and the -111 dBc/Hz aim stays open.
 
 2.7 trim_dac layout
 -------------------

@@ -121,14 +121,9 @@ stability, offset), and ``make signoff`` runs the whole sign-off.
 ``make crossings`` runs each block's shortest bench at the corner
 crossings of the architecture, and ``make mismatch`` runs the trim and
 range benches at the slow cold corner with 200 samples and with a second
-draw of 30. Neither runs in CI, and section 7 records their results.
-
-``make layout`` draws the layouts from the scripts under ``layout/`` into
-``build/gds``. It must run before any sign-off run, because cp_core is
-simulated from its extraction. The picture of the pump core in
-``doc/cp_core_layout.png`` is made with the KLayout Python module::
-
-    python tools/render_layout.py build/gds/cp_core.gds doc/cp_core_layout.png
+draw of 30. Neither runs in CI, and section 8 gives their results.
+``make layout`` must run before any sign-off run, because cp_core and
+trim_dac are simulated from their extraction.
 
 5 Sign-off
 ----------
@@ -142,9 +137,11 @@ also needs ngspice and the IHP SG13G2 kit under ``$PDK_ROOT``. Python
 packages (pytest, NumPy, Matplotlib) are installed from PyPI into
 ``build/venv`` by ``make venv``, which ``make test`` and ``make demo`` call.
 
-The drawn pump core also has a configuration of its own,
-``signoff/cp_core.toml``, which checks its DRC and LVS and holds one row on
-the cell alone, the ratio of both mirrors on the extraction.
+Each drawn cell also has a configuration of its own, which checks its DRC
+and LVS and holds one row on the cell alone. ``signoff/cp_core.toml``
+holds the ratio of both mirrors, and ``signoff/trim_dac.toml`` the error
+of every code from code 16 over 30 mismatch samples, both on the
+extraction. CI runs every configuration under ``signoff/``.
 
 6 Simulation time
 -----------------
@@ -174,3 +171,34 @@ and 104 s per 15 cycles with the 3 ps cap of the gain bench (54 cycles in
 376 s). Both are above the 20 s per 15 cycles that the architecture
 planned. The planted fault reruns the range bench at every corner in a
 further 95 s. The whole CI run took 18 minutes on eight cores.
+
+7 Layout
+--------
+
+cp_core and trim_dac are drawn by the scripts ``layout/cp_core.py`` and
+``layout/trim_dac.py``, which place the kit's PCells and strap them by
+hand. Each 8:1 mirror of cp_core is one common-centroid array of its nine
+units, with dummies at the row ends and source straps fed at the centre.
+The DAC's reference, fixed and trim fingers share one array, with each bit
+placed symmetrically about its centre. The table below gives each cell's
+area from the signoff runs of the CI run.
+
+| Cell     | Area (um2) | Devices drawn |
+|----------|------------|---------------|
+| cp_core  | 22,750     | 30 after merging |
+| trim_dac | 55,879     | 609 fingers, 57 after merging |
+
+![cp_core](doc/cp_core_layout.png)
+
+![trim_dac](doc/trim_dac_layout.png)
+
+The pictures are rendered from the GDS by ``tools/render_layout.py``, for
+example ``python tools/render_layout.py build/gds/cp_core.gds
+doc/cp_core_layout.png``.
+
+8 Crossings and mismatch
+------------------------
+
+``make crossings`` and ``make mismatch`` run outside CI. Section 3 of
+``doc/design_notes.rst`` gives their figures, misses included.
+
