@@ -15,7 +15,10 @@ TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 TESTER_VDD = 3.3
 TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
-START_OFFSETS = (0.0, 0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
+# Reach every point by a two-point temperature sweep, even at 27 C. A plain
+# operating point of the extracted macro often fails at 27 C after minutes
+# of gmin and source stepping, where a sweep from 27.5 C converges at once.
+START_OFFSETS = (0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
 FINE_STEP = 5.0
 FINE_OFFSETS = (0.0, 3.0, -3.0)
 
