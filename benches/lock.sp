@@ -4,13 +4,9 @@
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
 .include $ROOT/benches/include/macro_nodeset.sp
+.include $ROOT/benches/include/latch_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
-* Start both phase-detector latches cleared. With both clocks low each state
-* node is held only by its keeper, and Newton from a zero start sits
-* between the two stable states and fails at 3.0 V.
-.nodeset v(xdut.xpfd.state_up)=0 v(xdut.xpfd.rstate_up)=0 v(xdut.xpfd.state_up_b)={vdd}
-.nodeset v(xdut.xpfd.state_dn)=0 v(xdut.xpfd.rstate_dn)=0 v(xdut.xpfd.state_dn_b)={vdd}
 
 .include $ROOT/benches/include/macro_fixture.sp
 xref     ref    reference_by_phase

@@ -4,6 +4,7 @@
 * ============================================================================
 .include $ROOT/netlist/pilotpump.sp
 .include $ROOT/benches/include/macro_nodeset.sp
+.include $ROOT/benches/include/latch_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 

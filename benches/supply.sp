@@ -6,6 +6,7 @@
 * flip-flops metastable and misstate the idle current.
 .include $ROOT/netlist/pilotpump.sp
 .include $ROOT/benches/include/macro_nodeset.sp
+.include $ROOT/benches/include/latch_nodeset.sp
 .include $ROOT/benches/include/customer_loop.sp
 .option reltol=1e-4 method=gear
 

@@ -468,6 +468,14 @@ the fix.
   the trimmed code, at the tester and at the corner, for every sample
   (tester_reach 0.00000 uA against 0.05). The project row tester_reach
   holds every sample of every corner to 0.05 uA.
+- In the clean-clone CI run with the extracted core, the gain bench at
+  ss_3v0_m40c found no initial operating point (every node NaN, "trouble
+  with node iref"), the same singular start as the lock bench's, and
+  printed no usable figure. The nodeset that clears the phase detector's
+  latches now sits in one include, benches/include/latch_nodeset.sp, used
+  by every clocked bench (acquire, gain, lock, noise, supply). With it the
+  gain bench at ss_3v0_m40c finds its operating point by dynamic gmin
+  stepping.
 - Moving the benches onto one fixture include first gave a false tester
   read. The trim pins carried their levels in PWL sources (for the code
   step of the settle bench), and a plain operating point that fails its
@@ -780,3 +788,88 @@ results, and the -111 dBc/Hz aim stays open.
   bottom plate of the ``ncas`` capacitor to the ptap1 strip above the DOWN
   array touched, on Metal2, the ``ngate_raw`` line of the upper DOWN row. The
   stack was moved 0.7 um up.
+
+3 Crossings and mismatch
+========================
+
+3.1 Crossings
+-------------
+
+``make crossings`` runs the shortest bench of each block at the corner
+crossings of the architecture (section 5.1): noise (pfd and the pump),
+range (cp_core, trim_dac and the tester), stability (replica_buffer) and
+startup (bias_gen). cp_core and trim_dac are simulated from their
+extraction. The table below gives the figures of the run of 22 December
+2026 with the design of the CI run. The first crossing was run with a
+draft of the target that also ran mismatch samples; its nominal figures are
+the ones given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_on (ps)
+     - Floor (dBc/Hz)
+     - Net current over VTUNE (%)
+     - Buffer phase margin (degrees)
+     - Startup (us)
+   * - ff, 3.0 V, 85 C, bcs passives
+     - 421
+     - -111.35
+     - 0.32
+     - 62.3
+     - 31.4
+   * - ff, 3.6 V, -40 C, bcs passives
+     - 320
+     - -113.40
+     - 0.42
+     - 64.9
+     - 40.9
+   * - ss, 3.6 V, 85 C, wcs passives
+     - 449
+     - -111.11
+     - 0.46
+     - 71.2
+     - 62.3
+   * - ss, 3.0 V, -40 C, bcs passives
+     - 396
+     - -112.30
+     - 0.38
+     - 60.8
+     - 44.7
+   * - ff, 3.6 V, 85 C, wcs passives
+     - 409
+     - -111.80
+     - 0.38
+     - 70.9
+     - 60.3
+
+Every row holds at every crossing, so no crossing became a project row.
+Two figures are close to their limits. The buffer's phase margin is
+60.8 degrees with slow transistors and bcs passives, and 62.3 degrees
+with fast transistors at 3.0 V. Its cause at the first of these was not
+traced. The on-time of 320 ps at
+fast process, 3.6 V and -40 C is the shortest seen, and the dead-zone rows
+are read by the gain bench, which the crossings do not run; the margins at
+the sign-off corners are in the README's results.
+
+3.2 Mismatch
+------------
+
+``make mismatch`` runs the trim and range benches at ss_3v0_m40c with 200
+samples and with a second draw of 30 (``--seed 2``), on the schematic,
+because a run on the extracted trim_dac takes about five times as long.
+
+The full target was not run to its end in this work. A first run of the
+trim bench with 200 samples was stopped after 46 samples, because its
+figures showed the false tester points of section 2.5 (sample 11 read
+code 16 2.46 steps off the DAC law at -40 C and 1.31 % after trim,
+sample 4 read 4.0 uA apart by its two ways at 27 C). After the power-on
+inverter and the tester were mended, the trim bench ran the first 48
+samples of the same draw (signoff sim, schematic, 22 December 2026). The
+worst residual is 0.42 % (sample 26, code 15), the pre-trim error spans
+-1.82 to +1.31 % (mean and 3 sigma), the codes run from 13 to 18, no die is
+rejected, the worst departure from the DAC law is 0.11 step, and the two
+ways of reaching each point agree exactly. The 200-sample range run and
+the second draw of 30 of both benches are not run yet. On the schematic a
+trim sample takes about 24 s of CPU and a range sample about 30 s.

@@ -139,3 +139,112 @@ gave three more cases. Each was checked by the shortest run that shows it.
      - settle bench steps the code from 16 to 26 in a transient at every
        corner; project row ``trim_settle`` holds the settling time to the
        tester's wait: 4.62, 7.28 and 2.76 ms (tt, ss, ff) against 10 ms.
+
+3 Findings on the first cut
+===========================
+
+Findings U1 to U4 are those of the review of the updated plan (Design
+review of the pilotpump plan, section "Review of the updated plan").
+Rows P1 to P7 are repairs that the first cut's own results called for.
+The table below gives each with its fix and the run that covers it. "The CI run" is the signoff run of every configuration in the
+clean-clone CI of 22 December 2026, with cp_core and trim_dac simulated
+from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - U1
+     - The spur budget had no line for the edge-charge doublet, and the
+       model's comparison with the transistors cannot see it.
+     - serious
+     - Architecture section 4.5 gains the 50 fC doublet line. The model
+       takes each edge's charge from block runs.
+     - pending: the model and its bench are not built yet
+       (``model_bench`` and the ``ref_spur`` rows in signoff/pending).
+   * - U2
+     - Trim bits 20 % heavy pass a bound on each step, yet a die at
+       +24 uA keeps 2.4 uA after trim.
+     - serious
+     - trim_dac is bounded by I(code) - I(16) against its nominal value at
+       every code. The procedure walks from the prediction until the
+       reading changes sign and keeps the better bracketing code.
+     - trim_dac's own row ``step_error`` in signoff/trim_dac.toml, 30
+       samples at every corner: @U2FIG@. pytest cases with steps 20 %
+       heavy and 20 % light and offsets of either sign (tests/test_trim.py).
+   * - U3
+     - A die needing +32.4 uA of correction kept 2.4 uA at code 31 and
+       passed.
+     - moderate
+     - Any die whose best reading is above 1 uA is rejected, at any code.
+     - pytest cases beyond each end of the range (+40, -40, +32.4 and
+       -34.4 uA) and inside it (best reading 2 uA).
+   * - U4
+     - The noise budget left source flicker only the margin.
+     - moderate
+     - S_i is measured with flicker at every corner and at slow process,
+       3.0 V and 85 C. The on-time at slow-hot was not brought nearer
+       400 ps (design notes, section 2.6).
+     - ``cp_noise`` and ``cp_noise_slow_hot`` in the CI run, on the
+       extracted core: @U4FIG@.
+   * - P1
+     - A tester read of sample 1 at ss_3v0_m40c sat 4.9 uA off the DAC law.
+     - serious
+     - The false point came from a floating node between two off devices
+       of the power-on inverter and from loose tolerances. The inverter
+       uses single long devices, the tester carries tight tolerances and
+       rejects any point whose filtered gates sit more than 20 uV from
+       their raw gates. The trim and range benches print each sample's
+       current at code 16 and around the trimmed code, with its departure
+       from the DAC law.
+     - ``trim_residual`` in the CI run: @P1FIG@. Trim run of 48 samples
+       at ss_3v0_m40c (schematic): worst DAC departure 0.11 step.
+   * - P2
+     - Two ways of reaching a tester point differed by 0.17 uA.
+     - serious
+     - Every tester point of every sample is reached a second way, by a
+       temperature sweep in steps of 5 C or less.
+     - project row ``tester_reach`` in the CI run: @P2FIG@.
+   * - P3
+     - A 10 Tohm shunt on every node hid a singular start of the lock
+       bench.
+     - moderate
+     - The start sat between the two stable states of the phase
+       detector's latches. The lock bench starts them cleared by a
+       nodeset and carries no shunt.
+     - ``lock`` in the CI run, every corner: @P3FIG@.
+   * - P4
+     - Thin margins on the dead-zone rows and the slow-hot floor before
+       drawing.
+     - moderate
+     - Faster UP switch-gate driver, softer DOWN driver and a 2.0 kohm
+       reset delay (design notes, section 2.6). The -111 dBc/Hz aim at
+       slow-hot was not reached (-110.53 dBc/Hz on the schematic).
+     - ``deadzone_lead`` and ``deadzone_lag`` in the CI run: @P4FIG@.
+   * - P5
+     - The production trim kept the best of three codes and rejected only
+       at the range ends.
+     - serious
+     - The walk to the sign change and the 1 uA reject of U2 and U3.
+     - tests/test_trim.py in ``make test``, and ``trim_residual`` in the
+       CI run.
+   * - P6
+     - Seven decks wrote out the macro's supplies, bias, test and trim
+       sources.
+     - minor
+     - One include, benches/include/macro_fixture.sp, holds them and the
+       macro instance for every macro bench and the tester.
+     - every macro bench of the CI run.
+   * - P7
+     - The architecture's 10 mV buffer offset between dummy and cpout had
+       no row; the first cut read 8.5 mV sigma at typical.
+     - serious
+     - A larger bottom mirror and NMOS input pair in the buffer
+       (design notes, section 2.3).
+     - project row ``buffer_offset``, 30 samples at every corner, in the
+       CI run: @P7FIG@.

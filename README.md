@@ -35,45 +35,22 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 2 Results
 ---------
 
-The table below gives the worst figure of each row of the specification at
-each corner. Every figure comes from the signoff run of
-``signoff/pilotpump.toml`` of 22 December 2026 (the CI run) and is a
-schematic figure, simulated from the SPICE netlists with estimated wire
-loads and no layout extracted. Corners are tt at 3.3 V and 27 C, ss at
-3.0 V and -40 C with wcs passives, and ff at 3.6 V and 85 C with bcs
-passives.
+The table below gives the worst figure of each row at each corner, the
+rows of the specification first and then the project's own. Every figure
+comes from the signoff run of ``signoff/pilotpump.toml`` in the clean-clone
+CI of 22 December 2026 (the CI run). cp_core and trim_dac are simulated
+from their extraction (capacitance only), and the other three blocks from
+their schematics with estimated wire loads, so the last column marks every
+figure as extracted. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and
+-40 C with wcs passives, and ff at 3.6 V and 85 C with bcs passives. The
+rows of the error and noise model (reference spur and model agreement) are
+not built yet and are listed in ``signoff/pending``.
 
-| Row                                              | Limit            | tt      | ss      | ff      | Status  |
-|--------------------------------------------------|------------------|---------|---------|---------|---------|
-| trim residual, worst of 30 samples (%)           | at most 1        | 0.32    | 0.91    | 0.44    | met     |
-| pre-trim error, mean -/+ 3 sigma of 30 samples (%, stretch) | -8 to 7.5 | -1.79, 1.35 | -1.94, 1.46 | -1.74, 1.36 | met |
-| net current over VTUNE 0.6 to 2.4 V (%)          | at most 3        | 0.37    | 0.34    | 0.37    | met     |
-| gain slope (nA/ps)                               | 77.52 to 85.64   | 79.91   | 80.42   | 79.82   | met     |
-| local slope, reference leading (%)               | at most 10       | 8.10    | 6.84    | 9.30    | met     |
-| local slope, reference lagging (%)               | at most 10       | 6.27    | 5.08    | 7.09    | met     |
-| charge-pump noise floor (dBc/Hz)                 | at most -110     | -112.04 | -112.24 | -111.89 | met     |
-| buffer phase margin (degrees)                    | at least 60      | 76.4    | 76.5    | 71.7    | met     |
-| reference spur (dBc, model)                      | at most -75      |         |         |         | pending |
-| reference spur (dBc, model, stretch)             | at most -80      |         |         |         | pending |
-| model against transistors (uA, model)            | at most 2        |         |         |         | pending |
-| supply current (mA)                              | at most 4.5      | 2.59    |         |         | met     |
-| peak phase error in lock (ps)                    | at most 50       | 9.57    | 6.59    | 6.67    | met     |
-| acquisition from VTUNE 0.6 V (us)                | at most 5        | 0.97    |         |         | met     |
-| startup from a supply ramp (us)                  | at most 2000     | 52.6    | 88.3    | 30.2    | met     |
+| Row                                                        | Limit          | tt           | ss           | ff           | Netlist |
+|------------------------------------------------------------|----------------|--------------|--------------|--------------|---------|
+@TABLE@
 
-The project adds three rows of its own, from a second review of the plan.
-
-| Row                                                   | Limit        | Figure  | Where                  |
-|-------------------------------------------------------|--------------|---------|------------------------|
-| net current settled after a code step 16 to 26 (ms)   | at most 10   | 7.28    | ss (tt 4.62, ff 2.76)  |
-| net current over VTUNE 0.6 to 2.4 V (%)               | at most 3    | 0.38    | ss, 3.0 V, 85 C        |
-| charge-pump noise floor (dBc/Hz)                      | at most -110 | -110.53 | ss, 3.0 V, 85 C        |
-
-The verdict of that run is SIGNOFF OPEN. The rows of the error and noise
-model, the layouts of cp_core and trim_dac and two planted faults are not
-built yet, and ``signoff/pending`` lists them. The mean phase error in lock
-is 9.4, 6.4 and 6.5 ps (tt, ss, ff), and the gain bench's zero-error
-intercept is 9.9, 7.6 and 6.9 ps.
+@VERDICT@
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
