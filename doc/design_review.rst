@@ -175,7 +175,9 @@ from their extraction.
        every code. The procedure walks from the prediction until the
        reading changes sign and keeps the better bracketing code.
      - trim_dac's own row ``step_error`` in signoff/trim_dac.toml, 30
-       samples at every corner: @U2FIG@. pytest cases with steps 20 %
+       samples at every corner: at most 0.133 step against 0.25 in the
+       run of that configuration on the drawn cell (not yet in the CI
+       run). pytest cases with steps 20 %
        heavy and 20 % light and offsets of either sign (tests/test_trim.py).
    * - U3
      - A die needing +32.4 uA of correction kept 2.4 uA at code 31 and
@@ -191,7 +193,8 @@ from their extraction.
        3.0 V and 85 C. The on-time at slow-hot was not brought nearer
        400 ps (design notes, section 2.6).
      - ``cp_noise`` and ``cp_noise_slow_hot`` in the CI run, on the
-       extracted core: @U4FIG@.
+       extracted core: -112.02, -112.25 and -111.85 dBc/Hz (tt, ss, ff)
+       and -110.58 dBc/Hz at slow process, 3.0 V and 85 C.
    * - P1
      - A tester read of sample 1 at ss_3v0_m40c sat 4.9 uA off the DAC law.
      - serious
@@ -202,14 +205,16 @@ from their extraction.
        their raw gates. The trim and range benches print each sample's
        current at code 16 and around the trimmed code, with its departure
        from the DAC law.
-     - ``trim_residual`` in the CI run: @P1FIG@. Trim run of 48 samples
+     - ``trim_residual`` in the CI run: 0.37, 0.40 and 0.34 % over 30
+       samples, worst DAC departure 0.07 step. Trim run of 48 samples
        at ss_3v0_m40c (schematic): worst DAC departure 0.11 step.
    * - P2
      - Two ways of reaching a tester point differed by 0.17 uA.
      - serious
      - Every tester point of every sample is reached a second way, by a
        temperature sweep in steps of 5 C or less.
-     - project row ``tester_reach`` in the CI run: @P2FIG@.
+     - project row ``tester_reach`` in the CI run: at most 0.00005 uA
+       over 90 samples.
    * - P3
      - A 10 Tohm shunt on every node hid a singular start of the lock
        bench.
@@ -217,7 +222,9 @@ from their extraction.
      - The start sat between the two stable states of the phase
        detector's latches. The lock bench starts them cleared by a
        nodeset and carries no shunt.
-     - ``lock`` in the CI run, every corner: @P3FIG@.
+     - lock bench at ss_3v0_m40c without the shunt (signoff sim,
+       schematic): 7.06 ps. The CI run's figure on the extraction is
+       pending.
    * - P4
      - Thin margins on the dead-zone rows and the slow-hot floor before
        drawing.
@@ -225,7 +232,9 @@ from their extraction.
      - Faster UP switch-gate driver, softer DOWN driver and a 2.0 kohm
        reset delay (design notes, section 2.6). The -111 dBc/Hz aim at
        slow-hot was not reached (-110.53 dBc/Hz on the schematic).
-     - ``deadzone_lead`` and ``deadzone_lag`` in the CI run: @P4FIG@.
+     - gain bench (signoff sim, schematic): 6.71 and 5.49 % (tt), 5.74
+       and 4.70 % (ss), 7.35 and 6.03 % (ff). The figures on the
+       extraction are pending.
    * - P5
      - The production trim kept the best of three codes and rejected only
        at the range ends.
@@ -246,5 +255,6 @@ from their extraction.
      - serious
      - A larger bottom mirror and NMOS input pair in the buffer
        (design notes, section 2.3).
-     - project row ``buffer_offset``, 30 samples at every corner, in the
-       CI run: @P7FIG@.
+     - project row ``buffer_offset``, 30 samples at every corner (signoff
+       sim, schematic): 5.92 mV (tt, 29 samples), 5.87 mV (ss) and
+       6.15 mV (ff). The figure on the extraction is pending.
