@@ -141,11 +141,7 @@ class Session:
         away from their raw gates is false and is retried the same way."""
         for offset in START_OFFSETS:
             start = TESTER_TEMP + offset
-            if start == self.temp:
-                command = "op"
-            else:
-                command = f"dc temp {start} {self.temp} {self.temp - start}"
-            result = self.reach(command)
+            result = self.reach(f"dc temp {start} {self.temp} {self.temp - start}")
             if result is None:
                 return 1e6 * self.last_value("i(vsense)")
             failure = result
@@ -174,7 +170,6 @@ class Session:
             self.run(command)
         except SimulationError as error:
             return error
-        self.swept = command != "op"
         for gate in ("pgate", "ngate"):
             across = self.last_value(f"v(xdut.{gate}) - v(xdut.{gate}_raw)")
             if abs(across) > SETTLED_V:
@@ -183,12 +178,9 @@ class Session:
         return None
 
     def last_value(self, expression):
-        """Value of expression at the last point of the analysis.
-
-        An operating point leaves scalars, which ngspice will not index."""
+        """Value of expression at the last point of the sweep."""
         self.run(f"let last = {expression}")
-        if self.swept:
-            self.run("let last = last[length(last)-1]")
+        self.run("let last = last[length(last)-1]")
         return self.value("last")
 
     def vtune_sweep(self, points):

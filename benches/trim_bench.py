@@ -18,8 +18,6 @@ RANGE_VTUNE = [0.6 + 0.1 * step for step in range(19)]
 NEIGHBOURS  = 1
 
 
-
-
 def percent(current_ua):
     return 100.0 * current_ua / ICP_UA
 
@@ -48,19 +46,19 @@ def codes_at_corner(session, code):
     return reads
 
 
-def reach_difference(session, first_way):
+def reach_difference(session, points):
     """Largest difference between the two ways of reaching each point.
 
-    first_way maps (vdd, temp, code) to the read already taken there."""
+    points maps (vdd, temp) to the reads already taken there, by code."""
     worst_ua = 0.0
-    for (vdd, temp, code), read_ua in sorted(first_way.items(), key=lambda item: item[0][:2] != (session.vdd, session.temp)):
-        if (vdd, temp) != (session.vdd, session.temp):
-            session.condition(vdd, temp)
-        session.set_code(code)
-        fine_ua = session.net_ua_fine()
-        print(f"# {vdd} V {temp} C  code {code:2d}  first way {read_ua:+.4f} uA  "
-              f"steps of 5 C {fine_ua:+.4f} uA")
-        worst_ua = max(worst_ua, abs(read_ua - fine_ua))
+    for (vdd, temp), reads in points.items():
+        session.condition(vdd, temp)
+        for code, read_ua in reads.items():
+            session.set_code(code)
+            fine_ua = session.net_ua_fine()
+            print(f"# {vdd} V {temp} C  code {code:2d}  first way {read_ua:+.4f} uA  "
+                  f"steps of 5 C {fine_ua:+.4f} uA")
+            worst_ua = max(worst_ua, abs(read_ua - fine_ua))
     print(f"reach_difference_ua = {worst_ua:.5f}")
 
 
@@ -100,12 +98,11 @@ def main():
         print(f"residual_ua = {residual_ua:.4f}")
         print(f"residual_pct = {abs(percent(residual_ua)):.4f}")
 
-        # second way to every point read, corner first
-        first_way = {(corner_vdd, corner_temp, each): reads[each]
-                     for each in {trim.NOMINAL_CODE, code}}
-        first_way.update({(TESTER_VDD, TESTER_TEMP, each): tester.unrounded[each]
-                          for each in {trim.NOMINAL_CODE, code}})
-        reach_difference(session, first_way)
+        # second way to every point read
+        checked = {trim.NOMINAL_CODE, code}
+        reach_difference(session, {
+            (corner_vdd, corner_temp): {each: reads[each] for each in checked},
+            (TESTER_VDD, TESTER_TEMP): {each: tester.unrounded[each] for each in checked}})
     else:
         session.set_code(code)
         worst_ua = 0.0
