@@ -6,7 +6,7 @@ CONFIG  := signoff/pilotpump.toml
 CORNER  ?= tt_3v3_27c
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := acquire lock gain trim range startup settle noise supply stability offset
+BENCHES := acquire lock gain trim range startup settle noise supply stability
 
 .PHONY: all demo test signoff venv layout crossings mismatch $(BENCHES)
 
@@ -64,13 +64,12 @@ crossings:
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 0 -j $(JOBS) --out build/crossings/ss_bcs
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 0 -j $(JOBS) --out build/crossings/ff_wcs
 
-# Run on the schematic: the extracted trim_dac has 609 fingers, and a trim
-# run on it takes about five times as long.
+# The trim bench also reads each sample's net current over VTUNE after its
+# trim, so these runs give the range of every sample as well. Run on the
+# schematic, to keep 230 sessions short; CI runs the extraction.
 mismatch:
 	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/trim_200
 	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
-	signoff sim $(CONFIG) range --schematic --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/range_seed_2
-	signoff sim $(CONFIG) range --schematic --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/range_200
 
 # ============================================================================
 # Tests and sign-off

@@ -31,8 +31,9 @@ let tref = 1/203.90625e6
 let window = 50*tref
 let cap = 5.25e-6
 stop when v(inside) > $&window
-* Cap the step at 20 ps, as in the lock bench.
-tran 5p $&cap 0 20p
+* Relax reltol and cap the step as in the lock bench.
+option reltol=1e-3
+tran 5p $&cap 0 80p
 let last = length(time)-1
 let reached = v(inside)[last]
 let finish = time[last]

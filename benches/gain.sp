@@ -22,10 +22,11 @@ xfilter  pump   zero  tune  customer_filter
 * ----------------------------------------------------------------------------
 * Six phase errors, average over cycles 3 to 9
 * ----------------------------------------------------------------------------
-* Positive phase means the reference leads. Cap the step at 3 ps: on the
-* difference between the 5 and 25 ps points at tt, 1 ps and 3 ps agree
-* within 0.2 %, and 5 ps reads 1 % high. Cycles 3 to 9 and 5 to 15 agree
-* within 0.01 uA at 5 and 25 ps.
+* Positive phase means the reference leads. Cap the step at 10 ps: on the
+* extracted core at tt, the difference between the 5 and 25 ps points reads
+* within 0.15 % of a 1 ps cap with caps of 3, 10 and 20 ps, and 10 ps takes
+* a fifth of the time of 1 ps. Cycles 3 to 9 and 5 to 15 agree within
+* 0.01 uA at 5 and 25 ps.
 .control
 save i(vsense) v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb)
 let tref = 1/203.90625e6
@@ -44,7 +45,7 @@ while run < 6
   let p = phases[run]
   alterparam phase = $&p
   reset
-  tran 1p $&stop 0 3p
+  tran 1p $&stop 0 10p
   meas tran charge integ i(vsense) from=$&start to=$&stop
   let average[run] = charge/(stop-start)
   if run = 5

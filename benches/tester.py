@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -17,14 +18,22 @@ TESTER_TEMP = 27.0
 TESTER_VTUNE = 1.5
 # Reach every point by a two-point temperature sweep, even at 27 C. A plain
 # operating point of the extracted macro often fails at 27 C after minutes
-# of gmin and source stepping, where a sweep from 27.5 C converges at once.
+# of gmin and source stepping, and a sweep that starts cold at 27.0 C takes
+# longer than one from 27.5 C.
 START_OFFSETS = (0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
+
+# The second way steps exactly 5 C. ngspice adds the step to the
+# temperature at each point, so a step such as 4.79 C ends one point short
+# of the corner, and the last point read would be 80.2 C for 85 C.
 FINE_STEP = 5.0
-FINE_OFFSETS = (0.0, 3.0, -3.0)
 
 # The gate filters carry only leakage at DC, a few uV at 85 C. A point with
 # more across them is false: a cold start can end there and stay.
 SETTLED_V = 20e-6
+
+# Starting guesses kept from a solution leave out the DAC's switch nodes,
+# which follow the code. With them, a guess from another code failed.
+NOT_KEPT = re.compile(r"#|xdac\.(on|off)\d|xdac\.unit\dout")
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -44,9 +53,11 @@ class SimulationError(Exception):
 FIXTURE = """\
 * pilotpump production tester
 .include {header}
+.include condition.sp
 .include {netlist}
 .include {root}/netlist/pilotpump.sp
 .include {root}/benches/include/macro_nodeset.sp
+.include anchor.sp
 * Tight absolute tolerances: with the defaults, a temperature step left the
 * filtered gates 1 mV short of the solution behind their 18 Mohm resistors,
 * which read as 5 uA of net current.
@@ -81,19 +92,26 @@ class Session:
 
     END = "@@end-of-command@@"
 
-    def __init__(self, workdir, vtune=TESTER_VTUNE):
+    def __init__(self, workdir):
         self.workdir = pathlib.Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(spiceinit())
-        deck = self.workdir / "tester.sp"
-        deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
-                                       netlist=os.environ["SIGNOFF_NETLIST"],
-                                       root=ROOT, vtune=vtune))
+        self.deck = self.workdir / "tester.sp"
+        self.deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
+                                            netlist=os.environ["SIGNOFF_NETLIST"],
+                                            root=ROOT, vtune=TESTER_VTUNE))
+        self.vdd = None
+        self.temp = None
+        self.code = None
+        self.vtune = TESTER_VTUNE
+        self.anchored = None
+        self.loaded = False
         self.log = open(self.workdir / "tester.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.workdir,
+        self.started = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run("echo loaded")
+        self.run("set filetype=ascii")
 
     def run(self, command):
         self.log.write(f"> {command}\n")
@@ -107,6 +125,7 @@ class Session:
             lines.append(line.rstrip("\n"))
         else:
             raise SimulationError(f"ngspice ended during '{command}'")
+        self.log.write(f"# {time.monotonic() - self.started:.1f} s\n")
         failures = [line for line in lines if FAILURE.search(line) and "-> " not in line]
         if failures:
             raise SimulationError(f"'{command}': {failures[0].strip()}")
@@ -122,54 +141,111 @@ class Session:
     def condition(self, vdd, temp):
         self.vdd = vdd
         self.temp = temp
-        self.run(f"alterparam vdd={vdd}")
-        self.run("reset")
-        self.run(f"option temp={TESTER_TEMP}")
+        self.release()
 
     def set_code(self, code):
+        self.code = code
         for pin, level in trim_levels(code, self.vdd).items():
             self.run(f"alter v{pin} dc={level}")
+
+    def set_vtune(self, vtune):
+        self.vtune = vtune
+        self.run(f"alter vtune dc={vtune}")
+
+    # ------------------------------------------------------------------------
+    # Starting guesses
+    # ------------------------------------------------------------------------
+    def anchor(self):
+        """Keep the last point as the starting guess at this condition.
+
+        A cold start of the extracted macro takes seconds of gmin stepping,
+        and some samples find no point from a cold start at -40 C. From a
+        solution of the same condition a point converges in a few
+        iterations."""
+        self.run("unlet last")
+        self.run("write anchor.raw")
+        names, point = last_point(self.workdir / "anchor.raw")
+        guesses = [f".nodeset {name}={value:.10g}" for name, value in zip(names, point)
+                   if name.startswith("v(") and not NOT_KEPT.search(name)]
+        self.reload(guesses)
+        self.anchored = (self.vdd, self.temp)
+
+    def release(self):
+        """Start cold again, as the second way of reaching a point must."""
+        self.reload([])
+        self.anchored = None
+
+    def reload(self, guesses):
+        """Load the deck again with this supply and these guesses."""
+        (self.workdir / "condition.sp").write_text(f".param vdd={self.vdd}\n")
+        (self.workdir / "anchor.sp").write_text("".join(line + "\n" for line in guesses))
+        if self.loaded:
+            self.run("remcirc")
+        self.run(f"source {self.deck.name}")
+        self.loaded = True
+        self.run(f"option temp={TESTER_TEMP}")
+        if self.code is not None:
+            self.set_code(self.code)
+        self.set_vtune(self.vtune)
 
     def net_ua(self):
         """Net current at the operating point.
 
-        Each point is the last of a two-point DC sweep of temperature, so
-        that it starts from a converged solution nearby. From a zero start
-        some mismatch samples find no operating point, and which ones
-        depends on the starting temperature, so a failed sweep is retried
-        from a slightly different start. A point whose filtered gates sit
-        away from their raw gates is false and is retried the same way."""
-        for offset in START_OFFSETS:
-            start = TESTER_TEMP + offset
-            result = self.reach(f"dc temp {start} {self.temp} {self.temp - start}")
-            if result is None:
+        The first point at a condition is the last of a two-point DC sweep
+        of temperature, so that it starts from a converged solution nearby.
+        From a zero start some mismatch samples find no operating point,
+        and which ones depends on the starting temperature, so a failed
+        sweep is retried from a slightly different start. A point whose
+        filtered gates sit away from their raw gates is false and is
+        retried the same way. Later points at the condition start from the
+        first one."""
+        if self.anchored == (self.vdd, self.temp):
+            if self.sweep(self.temp + START_OFFSETS[0], 1) is None:
                 return 1e6 * self.last_value("i(vsense)")
+        for offset in START_OFFSETS:
+            result = self.sweep(TESTER_TEMP + offset, 1)
+            if result is None:
+                net_ua = 1e6 * self.last_value("i(vsense)")
+                if self.anchored != (self.vdd, self.temp):
+                    self.anchor()
+                return net_ua
             failure = result
         raise failure
 
     def net_ua_fine(self):
         """Net current reached the second way, by steps of 5 C or less.
 
-        The sweep runs from 27 C to the corner, or down to 27 C from 37 C
-        for a tester point, with nearby starts if that one fails. Agreement
-        with net_ua shows that the point is converged and not one of two
-        solutions."""
-        start = TESTER_TEMP if self.temp != TESTER_TEMP else TESTER_TEMP + 10
-        for offset in FINE_OFFSETS:
-            first = start + offset
-            steps = math.ceil(abs(self.temp - first) / FINE_STEP)
-            result = self.reach(f"dc temp {first} {self.temp} {(self.temp - first) / steps}")
+        The sweep starts cold a whole number of steps from the point, near
+        27.5 C for a corner, or at 37 C for a tester point, with a step more
+        or less if that start fails. Agreement with net_ua shows that the
+        point is converged and not one of two solutions."""
+        if self.anchored:
+            self.release()
+        if self.temp == TESTER_TEMP:
+            counts, direction = (2, 3, 1), -1
+        else:
+            nearest = round(abs(self.temp - TESTER_TEMP - START_OFFSETS[0]) / FINE_STEP)
+            counts, direction = (nearest, nearest + 1, nearest - 1), math.copysign(1, self.temp - TESTER_TEMP)
+        for count in counts:
+            result = self.sweep(self.temp - direction * FINE_STEP * count, count)
             if result is None:
                 return 1e6 * self.last_value("i(vsense)")
             failure = result
         raise failure
 
-    def reach(self, command):
+    def sweep(self, first, steps):
+        """Sweep temperature from first to the point in equal steps."""
+        step = (self.temp - first) / steps
+        return self.reach(f"dc temp {first} {self.temp} {step}", steps + 1)
+
+    def reach(self, command, points):
         """Run one analysis; return the failure, or None for a true point."""
         try:
             self.run(command)
         except SimulationError as error:
             return error
+        if self.value("length(i(vsense))") != points:
+            return SimulationError(f"'{command}': not {points} points")
         for gate in ("pgate", "ngate"):
             across = self.last_value(f"v(xdut.{gate}) - v(xdut.{gate}_raw)")
             if abs(across) > SETTLED_V:
@@ -184,29 +260,32 @@ class Session:
         return self.value("last")
 
     def vtune_sweep(self, points):
-        """Net current over VTUNE at the present code and condition.
+        """Net current and buffer offset over VTUNE at the present code.
 
-        Each sweep starts from the converged point at the tester's VTUNE
-        and runs outward, one continuation sweep each way."""
-        self.run(f"alter vtune dc={TESTER_VTUNE}")
+        Each sweep starts at the tester's VTUNE, from the solution kept at
+        this condition, and runs outward, one continuation sweep each way.
+        A cold start there failed for a sample at -40 C. Returns
+        (vtune, net_ua, offset_mv) by VTUNE, the offset being dummy
+        against cpout."""
+        self.set_vtune(TESTER_VTUNE)
         self.net_ua()
         self.run(f"option temp={self.temp}")
         step = points[1] - points[0]
-        results = []
+        results = {}
         for stop, direction in ((max(points), 1), (min(points), -1)):
             self.run(f"dc vtune {TESTER_VTUNE} {stop} {direction * step}")
             self.run("let net = 1e6*i(vsense)")
             self.run("let tune = v(held)")
+            self.run("let offset = 1e3*(v(xdut.dummy)-v(cpout))")
             count = int(self.value("length(net)"))
             for index in range(count):
-                vtune = self.value(f"tune[{index}]")
-                results.append((self.value(f"net[{index}]"), vtune))
+                vtune = round(self.value(f"tune[{index}]"), 3)
+                results[vtune] = (vtune, self.value(f"net[{index}]"), self.value(f"offset[{index}]"))
         self.run(f"option temp={TESTER_TEMP}")
-        return sorted(set(results), key=lambda item: item[1])
-
-    def last_point_mv(self, node):
-        """Voltage of node against cpout at the last point, in mV."""
-        return 1e3 * self.last_value(f"v({node}) - v(cpout)")
+        missing = sorted(set(round(vtune, 3) for vtune in points) - set(results))
+        if missing:
+            raise SimulationError(f"VTUNE sweep has no point at {missing} V")
+        return [results[vtune] for vtune in sorted(results)]
 
     def close(self):
         try:
@@ -215,6 +294,19 @@ class Session:
             pass
         self.process.wait(timeout=60)
         self.log.close()
+
+
+def last_point(path):
+    """Names and values of the last point in an ASCII raw file."""
+    lines = path.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[first:first + count]]
+    values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    point = values[-count:]
+    if len(values) % (count + 1) or not point:
+        raise SimulationError(f"{path.name}: values do not fill whole points")
+    return names, [float(value) for value in point]
 
 
 class Tester:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim_bench.py : production trim, then residual or VTUNE range
+# trim_bench.py : production trim, then the trimmed die at the corner
 # ============================================================================
 
 import argparse
@@ -14,8 +14,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from pilotpump import trim                      # noqa: E402
 from tester import ICP_UA, TESTER_TEMP, TESTER_VDD, Session, Tester  # noqa: E402
 
-RANGE_VTUNE = [0.6 + 0.1 * step for step in range(19)]
-NEIGHBOURS  = 1
+RANGE_VTUNE  = [round(0.6 + 0.1 * step, 3) for step in range(19)]
+OFFSET_VTUNE = (0.6, 1.5, 2.4)
+NEIGHBOURS   = 1
 
 
 def percent(current_ua):
@@ -63,6 +64,7 @@ def reach_difference(session, points):
 
 
 def main():
+    # range runs every step but the second way, which only trim needs
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["trim", "range"])
     mode = parser.parse_args().mode
@@ -92,25 +94,30 @@ def main():
     reads = codes_at_corner(session, code)
     pretrim_ua = reads[trim.NOMINAL_CODE]
 
-    if mode == "trim":
-        residual_ua = reads[code]
-        print(f"pretrim_pct = {percent(pretrim_ua):.4f}")
-        print(f"residual_ua = {residual_ua:.4f}")
-        print(f"residual_pct = {abs(percent(residual_ua)):.4f}")
+    residual_ua = reads[code]
+    print(f"pretrim_pct = {percent(pretrim_ua):.4f}")
+    print(f"residual_ua = {residual_ua:.4f}")
+    print(f"residual_pct = {abs(percent(residual_ua)):.4f}")
 
-        # second way to every point read
+    # trimmed die over VTUNE, in test mode
+    session.set_code(code)
+    worst_ua = 0.0
+    worst_mv = 0.0
+    for vtune, net_ua, offset_mv in session.vtune_sweep(RANGE_VTUNE):
+        print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA  buffer offset {offset_mv:+.3f} mV")
+        worst_ua = max(worst_ua, abs(net_ua))
+        if vtune in OFFSET_VTUNE:
+            worst_mv = max(worst_mv, abs(offset_mv))
+    print(f"net_max_ua = {worst_ua:.4f}")
+    print(f"net_max_pct = {percent(worst_ua):.4f}")
+    print(f"offset_mv = {worst_mv:.4f}")
+
+    # second way to every point read
+    if mode == "trim":
         checked = {trim.NOMINAL_CODE, code}
         reach_difference(session, {
             (corner_vdd, corner_temp): {each: reads[each] for each in checked},
             (TESTER_VDD, TESTER_TEMP): {each: tester.unrounded[each] for each in checked}})
-    else:
-        session.set_code(code)
-        worst_ua = 0.0
-        for net_ua, vtune in session.vtune_sweep(RANGE_VTUNE):
-            print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA")
-            worst_ua = max(worst_ua, abs(net_ua))
-        print(f"net_max_ua = {worst_ua:.4f}")
-        print(f"net_max_pct = {percent(worst_ua):.4f}")
 
     session.close()
 

@@ -497,6 +497,37 @@ the fix.
   default 5 ps step cap, above the architecture's 15 minute limit a run. A
   20 ps cap gives the same peak and mean phase error within 0.01 ps and
   takes about 10 minutes.
+- On the extracted core the gain bench took 24.6 CPU minutes at typical,
+  and the lock bench at typical passed its 30 minute time-out. A 100 ns
+  run of the lock bench spent 117 of its 145 s loading devices, over 8179
+  time points, half of them at the 20 ps cap between the clock edges. The
+  gain bench now caps its step at 10 ps. On the extraction at typical, the
+  difference between its 5 and 25 ps points reads 1.6402 uA with a 1 ps
+  cap, 1.6422 with 3 ps, 1.6379 with 10 ps and 1.6407 with 20 ps, and a
+  run takes 7.3 minutes. A tighter truncation tolerance (trtol 1) moved the
+  difference by 0.6 %, so the default is kept. The lock and acquire benches
+  run at reltol 1e-3 with an 80 ps cap. Over the first 100 ns at typical
+  the peak and mean phase error read 254.25 and -140.30 ps, against 254.23
+  and -140.34 ps at reltol 1e-4 with a 20 ps cap, in 62 s against 145 s.
+  The whole lock run takes 13 to 14 minutes at each corner.
+- On the extracted core every read of the tester took 6 to 11 s of gmin
+  stepping from a cold start, and at ss_3v0_m40c sample 2 a VTUNE sweep at
+  -40 C found no operating point from a cold start at all. The tester now
+  keeps the first solution at each supply and temperature as a nodeset and
+  starts every later read there, in about 1 s. The nodeset leaves out the
+  DAC's switch nodes, which follow the code: a guess taken at code 16 sent
+  a read at code 15 into 31 s of failed gmin stepping. The second way
+  still starts cold.
+- The second way first stepped from 27.5 C to 85 C in steps of 4.79 C.
+  ngspice adds the step to the temperature at each point, so the sweep
+  stopped one point short, at 80.2 C, and sample 1 at ff_3v6_85c read
+  9 nA apart between the two ways. The second way now steps exactly 5 C
+  from a start a whole number of steps away, and every sweep checks its
+  number of points.
+- The buffer offset bench opened a session of its own for each of its 90
+  samples. The trim bench now reads the offset, with the net current over
+  VTUNE, on the trimmed die in its own session, and the offset bench is
+  gone.
 
 2.6 Dead-zone margin and the slow-hot floor
 -------------------------------------------
@@ -774,7 +805,25 @@ results, and the -111 dBc/Hz aim stays open.
   centroid of bit 3 lay 5.0 um from that of bit 1. An empty channel now lies
   below each middle row and the shifts mirror about it, so every group's
   centroid is on the array's centre, measured on the drawn GDS. The cell
-  takes 55,879 um2.
+  took 55,879 um2.
+- That draw had every cascode as 2/2 um unit fingers in an array of its
+  own, with a dummy ring. Its extraction held 609 devices, and a cold DC
+  start of the whole macro took about 11 s, so the CI run's trim bench
+  needed 240 minutes of run time. Matching gains nothing there, because a
+  cascode's error moves its source's drain by millivolts, which a 12 um
+  source hardly sees. The cascodes are now a few wide fingers at the same
+  current density (ten of 20 um for the diode, ten of 18.4 um for the fixed
+  source, one finger per bit) and the cascode bias six fingers of 25 um.
+  The extraction holds 334 devices, a cold start takes about 5.5 s, and the
+  cell takes 50,998 um2. Each well tie is as tall as its row, since a tie
+  at the foot of a 20 um finger leaves the finger's top out of LU.a reach.
+- In the first redraw the two rows of the cascode band had eight and ten
+  fingers, and the end tie of the shorter row ran its riser across a gate
+  riser of the longer one, shorting ``daccas`` to ``vdda`` (LVS). Both rows
+  now have ten fingers. The narrower cascode block also brought the source
+  array's spines over those of the switch block on Metal3 (M3.b, and three
+  bit outputs merged). The source array now starts right of the switch
+  block's spines.
 
 2.8 cp_core layout
 ------------------

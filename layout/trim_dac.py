@@ -65,9 +65,12 @@ def row_height(fingers):
 
 
 def draw_row(fingers, pmos, x, gap, frame, track_y):
+    height = row_height(fingers)
     for finger in fingers:
         if finger == TAP:
-            place("ntap1" if pmos else "ptap1", frame * pya.DTrans(x, 0), w="1u", l="1u")
+            # as tall as the row, so that no active is far from a tie
+            place("ntap1" if pmos else "ptap1", frame * pya.DTrans(x, 0),
+                  w="1u", l="%gu" % max(1.0, height))
             riser(frame, x + 0.5, 0.5, track_y["vdda" if pmos else "vss"])
         else:
             kind, width, length, (source, gate, drain) = finger
@@ -185,7 +188,6 @@ def group(column, row):
 
 
 DUMMY_SOURCE = ("pmosHV", 2, 12, ("vdda", "vdda", "vdda"))
-DUMMY_CASCODE = ("pmosHV", 2, 2, ("vdda", "vdda", "vdda"))
 
 
 def source_finger(name):
@@ -193,17 +195,6 @@ def source_finger(name):
         return ("pmosHV", 2, 12, ("unit0top", "dacref", "unit0mid"))
     drains = {"diode": "diodemid", "fixed": "fixmid", "unit0a": "unit0top"}
     return ("pmosHV", 2, 12, ("vdda", "dacref", drains.get(name, name + "mid")))
-
-
-def cascode_finger(name):
-    if name == "unit0b":
-        return DUMMY_CASCODE
-    if name == "unit0a":
-        return ("pmosHV", 1, 2, ("unit0mid", "daccas", "unit0out"))
-    ends = {"diode": ("diodemid", "dacref"), "fixed": ("fixmid", "ngate_raw")}
-    bit = name[4:5]
-    source, drain = ends.get(name, ("unit%smid" % bit, "unit%sout" % bit))
-    return ("pmosHV", 2, 2, (source, "daccas", drain))
 
 
 def tapped(fingers, after):
@@ -230,10 +221,24 @@ def banded(grid, dummy, after, shift):
             + [rows[index:index + 2] for index in range(middle + 1, len(rows), 2)])
 
 
-# The cascode grid is the source grid transposed. The bit 0 cascode takes
-# the place of its first unit, and a dummy that of the second.
 source_grid = [[source_finger(group(c, r)) for c in range(COLUMNS)] for r in range(ROWS)]
-cascode_grid = [[cascode_finger(group(c, r)) for r in range(ROWS)] for c in range(COLUMNS)]
+
+
+# Cascodes need no matching: a cascode's error moves its source's drain by
+# millivolts, which the 12 um source hardly sees. Draw each as a few wide
+# fingers at the sources' current density, so that the extraction does not
+# carry a unit finger per source.
+def cascode(source, drain, width):
+    return ("pmosHV", width, 2, (source, "daccas", drain))
+
+
+diode_cascodes = [cascode("diodemid", "dacref", 20)] * 10           # 200 um, 100 units
+fixed_cascodes = [cascode("fixmid", "ngate_raw", 18.4)] * 10        # 184 um, 92 units
+bit_cascodes = ([cascode("unit0mid", "unit0out", 1)]                # half a unit, bit 0 in series
+                + [cascode("unit%dmid" % bit, "unit%dout" % bit, 2 ** bit) for bit in range(1, 5)])
+cascode_bands = [[(tapped(diode_cascodes, {4}), True, 0.0),
+                  (tapped(fixed_cascodes, {4}), True, 0.62)],
+                 [(tapped(bit_cascodes, set()), True, 0.0)]]
 
 # ============================================================================
 # Blocks
@@ -244,9 +249,9 @@ MIDS = ["diodemid", "fixmid"] + ["unit%dmid" % bit for bit in BITS]
 OUTS = ["unit%dout" % bit for bit in BITS]
 
 # bias mirror for the cascode gates
-mirror = ("pmosHV", 12.5, 2, ("vdda", "casmid", "casmid"))
-diode = ("pmosHV", 2, 2, ("casmid", "daccas", "daccas"))
-bias_row = (tapped([mirror] * 8 + [diode] * 25, {7, 15, 24}), True, 0.0)
+mirror = ("pmosHV", 25, 2, ("vdda", "casmid", "casmid"))
+diode = ("pmosHV", 25, 2, ("casmid", "daccas", "daccas"))
+bias_row = (tapped([mirror] * 4 + [diode] * 2, {3}), True, 0.0)
 bias = block(20.0, 0.0, [[bias_row]], ["vdda", "casmid", "daccas"], 0.8, "block")
 
 # steering switches and their drivers
@@ -276,17 +281,19 @@ bus_y = {net: bus_base + PITCH * index for index, net in enumerate(BUSES)}
 spines(bias[0], bias[1], {net: bus_y[net] for net in ["vdda", "daccas"]})
 spines(switch[0], switch[1], {net: bus_y[net] for net in ["vdda", "ngate_raw"] + OUTS})
 
-# cascode array, then the source array to its right. At 1.04 um apart the
+# cascodes, then the source array to their right. At 1.04 um apart the
 # cascode fingers' risers are evenly spaced, 1.24 um, and a 0.62 um shift
 # clears them.
 array_y = bus_base + PITCH * len(BUSES) + 1.5
 cascode_nets = ["vdda", "daccas", "dacref", "ngate_raw"] + MIDS + OUTS
-cascode = block(0.0, array_y, banded(cascode_grid, DUMMY_CASCODE, {2, 6, 13, 17}, 0.62),
-                cascode_nets, 1.04, "block", balance=True)
+cascode = block(0.0, array_y, cascode_bands, cascode_nets, 1.04, "block", compact=True)
 spines(cascode[0], cascode[1], bus_y)
 
 source_nets = ["vdda", "dacref", "diodemid", "fixmid", "unit0top"] + MIDS[2:]
-source = block(cascode[2] + 3.0, array_y,
+# The source array's spines come down to the buses where the switch
+# block's spines come up, so keep the two sets apart.
+source_x = max(cascode[2], max(switch[0].values())) + 3.0
+source = block(source_x, array_y,
                banded(source_grid, DUMMY_SOURCE, set(range(COLUMNS + 2)), 4.0),
                source_nets, 0.8, "block", right_spine=True, balance=True)
 spines(source[0], source[1], bus_y)

@@ -7,20 +7,20 @@
 * ----------------------------------------------------------------------------
 * Reference diode and cascode bias
 * ----------------------------------------------------------------------------
-* Every source is built from 2u/12u fingers at 0.5 uA each, and every
-* cascode from 2u/2u fingers. The cascodes sit in the vdda well and lose
+* Every source is built from 2u/12u fingers at 0.5 uA each. Every cascode
+* runs at the density of 2u/2u per unit, drawn as a few wide fingers. The cascodes sit in the vdda well and lose
 * about 0.5 V to body effect, so the bias mirror runs at low overdrive to
 * keep daccas above the compliance of its sink at 3.0 V.
 xdiode      diodemid  dacref    vdda      vdda  sg13_hv_pmos  w=200u l=12u ng=100 ; 50 uA at 0.43 V overdrive, 2400 um2 for matching
-xdiodecas   dacref    daccas    diodemid  vdda  sg13_hv_pmos  w=200u l=2u  ng=100 ; cascode density, holds the diode at the sources' Vsd
-xcasmirror  casmid    casmid    vdda      vdda  sg13_hv_pmos  w=100u l=2u  ng=8   ; 12.5 uA at low overdrive, sets the sources' Vsd
-xcasdiode   daccas    daccas    casmid    vdda  sg13_hv_pmos  w=50u  l=2u  ng=25  ; 12.5 uA, cascode density
+xdiodecas   dacref    daccas    diodemid  vdda  sg13_hv_pmos  w=200u l=2u  ng=10  ; cascode density, holds the diode at the sources' Vsd
+xcasmirror  casmid    casmid    vdda      vdda  sg13_hv_pmos  w=100u l=2u  ng=4   ; 12.5 uA at low overdrive, sets the sources' Vsd
+xcasdiode   daccas    daccas    casmid    vdda  sg13_hv_pmos  w=50u  l=2u  ng=2   ; 12.5 uA, cascode density
 
 * ----------------------------------------------------------------------------
 * Fixed source, 92 %
 * ----------------------------------------------------------------------------
 xfixed      fixmid    dacref    vdda      vdda  sg13_hv_pmos  w=184u l=12u ng=92  ; 46 uA, 92 unit fingers
-xfixedcas   ngate_raw daccas    fixmid    vdda  sg13_hv_pmos  w=184u l=2u  ng=92  ; cascode density
+xfixedcas   ngate_raw daccas    fixmid    vdda  sg13_hv_pmos  w=184u l=2u  ng=10  ; cascode density
 
 * ----------------------------------------------------------------------------
 * Trim units
@@ -35,13 +35,13 @@ xcas1       unit1out  daccas    unit1mid  vdda  sg13_hv_pmos  w=2u   l=2u       
 
 xunit2a     unit2mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u        ; 1 uA in two units
 xunit2b     unit2mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
-xcas2       unit2out  daccas    unit2mid  vdda  sg13_hv_pmos  w=4u   l=2u  ng=2   ; cascode density
+xcas2       unit2out  daccas    unit2mid  vdda  sg13_hv_pmos  w=4u   l=2u         ; cascode density
 
 xunit3a     unit3mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u        ; 2 uA in four units
 xunit3b     unit3mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
 xunit3c     unit3mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
 xunit3d     unit3mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
-xcas3       unit3out  daccas    unit3mid  vdda  sg13_hv_pmos  w=8u   l=2u  ng=4   ; cascode density
+xcas3       unit3out  daccas    unit3mid  vdda  sg13_hv_pmos  w=8u   l=2u         ; cascode density
 
 xunit4a     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u        ; 4 uA in eight units
 xunit4b     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
@@ -51,7 +51,7 @@ xunit4e     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
 xunit4f     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
 xunit4g     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
 xunit4h     unit4mid  dacref    vdda      vdda  sg13_hv_pmos  w=2u   l=12u
-xcas4       unit4out  daccas    unit4mid  vdda  sg13_hv_pmos  w=16u  l=2u  ng=8   ; cascode density
+xcas4       unit4out  daccas    unit4mid  vdda  sg13_hv_pmos  w=16u  l=2u         ; cascode density
 
 * ----------------------------------------------------------------------------
 * Steering switches

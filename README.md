@@ -108,12 +108,13 @@ The tests of the production trim and of the bench measurements::
 
 ``make BENCH CORNER=ss_3v0_m40c`` runs one bench at one corner
 (acquire, lock, gain, trim, range, startup, settle, noise, supply,
-stability, offset), and ``make signoff`` runs the whole sign-off.
+stability), and ``make signoff`` runs the whole sign-off.
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
 ``make crossings`` runs each block's shortest bench at the corner
-crossings of the architecture, and ``make mismatch`` runs the trim and
-range benches at the slow cold corner with 200 samples and with a second
-draw of 30. Neither runs in CI, and section 8 gives their results.
+crossings of the architecture, and ``make mismatch`` runs the trim bench,
+which also reads each trimmed sample's range over VTUNE, at the slow cold
+corner with 200 samples and with a second draw of 30. Neither runs in CI,
+and section 8 gives their results.
 ``make layout`` must run before any sign-off run, because cp_core and
 trim_dac are simulated from their extraction.
 
