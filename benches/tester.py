@@ -27,13 +27,18 @@ START_OFFSETS = (0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
 # of the corner, and the last point read would be 80.2 C for 85 C.
 FINE_STEP = 5.0
 
-# The gate filters carry only leakage at DC, a few uV at 85 C. A point with
-# more across them is false: a cold start can end there and stay.
+# The gate filters and the power-on delay carry only leakage at DC, a few uV
+# at 85 C. A point with more across them is false: a cold start can end
+# there and stay, and so can ngspice's transient fallback, which runs 10 us
+# against the power-on delay's 97 us.
 SETTLED_V = 20e-6
+SETTLED = (("xdut.pgate", "xdut.pgate_raw"), ("xdut.ngate", "xdut.ngate_raw"),
+           ("xdut.xbias.por", "xdut.xbias.charge"))
 
 # Starting guesses kept from a solution leave out the DAC's switch nodes,
-# which follow the code. With them, a guess from another code failed.
-NOT_KEPT = re.compile(r"#|xdac\.(on|off)\d|xdac\.unit\dout")
+# which follow the code (with them, a guess from another code failed), and
+# the nodes that the VTUNE source holds.
+NOT_KEPT = re.compile(r"#|xdac\.(on|off)\d|xdac\.unit\dout|^v\((held|cpout)\)$")
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -198,10 +203,12 @@ class Session:
         sweep is retried from a slightly different start. A point whose
         filtered gates sit away from their raw gates is false and is
         retried the same way. Later points at the condition start from the
-        first one."""
+        first one, and one that fails there starts cold and is kept in its
+        place."""
         if self.anchored == (self.vdd, self.temp):
             if self.sweep(self.temp + START_OFFSETS[0], 1) is None:
                 return 1e6 * self.last_value("i(vsense)")
+            self.release()
         for offset in START_OFFSETS:
             result = self.sweep(TESTER_TEMP + offset, 1)
             if result is None:
@@ -233,6 +240,17 @@ class Session:
             failure = result
         raise failure
 
+    def net_ua_at(self, vtune):
+        """Net current at another VTUNE of this condition, from the kept
+        solution, or else by steps of 5 C from a cold start."""
+        self.set_vtune(vtune)
+        if self.anchored == (self.vdd, self.temp):
+            if self.sweep(self.temp + START_OFFSETS[0], 1) is None:
+                return 1e6 * self.last_value("i(vsense)")
+        net_ua = self.net_ua_fine()
+        self.anchor()
+        return net_ua
+
     def sweep(self, first, steps):
         """Sweep temperature from first to the point in equal steps."""
         step = (self.temp - first) / steps
@@ -246,11 +264,11 @@ class Session:
             return error
         if self.value("length(i(vsense))") != points:
             return SimulationError(f"'{command}': not {points} points")
-        for gate in ("pgate", "ngate"):
-            across = self.last_value(f"v(xdut.{gate}) - v(xdut.{gate}_raw)")
+        for node, reference in SETTLED:
+            across = self.last_value(f"v({node}) - v({reference})")
             if abs(across) > SETTLED_V:
-                return SimulationError(f"'{command}': false point, {gate} sits "
-                                       f"{1e6 * across:.1f} uV from {gate}_raw")
+                return SimulationError(f"'{command}': false point, {node} sits "
+                                       f"{1e6 * across:.1f} uV from {reference}")
         return None
 
     def last_value(self, expression):
@@ -264,28 +282,47 @@ class Session:
 
         Each sweep starts at the tester's VTUNE, from the solution kept at
         this condition, and runs outward, one continuation sweep each way.
-        A cold start there failed for a sample at -40 C. Returns
-        (vtune, net_ua, offset_mv) by VTUNE, the offset being dummy
-        against cpout."""
+        A cold start there failed for a sample at -40 C. A point that the
+        sweep does not reach, or reaches false, is read on its own as the
+        tester reads: at ss_3v0_m40c sample 15 the sweep down stopped at
+        0.92 V, and ngspice's fallback went on from a false point with the
+        power-on delay discharged, and a cold start at 0.7 V failed after
+        three minutes of gmin and source stepping. Returns (vtune, net_ua,
+        offset_mv) by VTUNE, the offset being dummy against cpout, or
+        (vtune, None, reason) for a point that no way reached."""
         self.set_vtune(TESTER_VTUNE)
         self.net_ua()
-        self.run(f"option temp={self.temp}")
         step = points[1] - points[0]
         results = {}
         for stop, direction in ((max(points), 1), (min(points), -1)):
-            self.run(f"dc vtune {TESTER_VTUNE} {stop} {direction * step}")
+            self.run(f"option temp={self.temp}")
+            try:
+                self.run(f"dc vtune {TESTER_VTUNE} {stop} {direction * step}")
+            except SimulationError:
+                continue
+            finally:
+                self.run(f"option temp={TESTER_TEMP}")
             self.run("let net = 1e6*i(vsense)")
             self.run("let tune = v(held)")
             self.run("let offset = 1e3*(v(xdut.dummy)-v(cpout))")
-            count = int(self.value("length(net)"))
-            for index in range(count):
-                vtune = round(self.value(f"tune[{index}]"), 3)
-                results[vtune] = (vtune, self.value(f"net[{index}]"), self.value(f"offset[{index}]"))
-        self.run(f"option temp={TESTER_TEMP}")
-        missing = sorted(set(round(vtune, 3) for vtune in points) - set(results))
-        if missing:
-            raise SimulationError(f"VTUNE sweep has no point at {missing} V")
-        return [results[vtune] for vtune in sorted(results)]
+            self.run("let worst = 0*net")
+            for node, reference in SETTLED:
+                # elementwise larger of the two
+                self.run(f"let across = abs(v({node}) - v({reference}))")
+                self.run("let worst = (worst + across + abs(worst - across)) / 2")
+            for index in range(int(self.value("length(net)"))):
+                if self.value(f"worst[{index}]") <= SETTLED_V:
+                    vtune = round(self.value(f"tune[{index}]"), 3)
+                    results[vtune] = (vtune, self.value(f"net[{index}]"), self.value(f"offset[{index}]"))
+        for vtune in sorted(set(round(vtune, 3) for vtune in points) - set(results)):
+            try:
+                net_ua = self.net_ua_at(vtune)
+            except SimulationError as error:
+                results[vtune] = (vtune, None, str(error))
+                continue
+            results[vtune] = (vtune, net_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)"))
+        self.set_vtune(TESTER_VTUNE)
+        return [results[round(vtune, 3)] for vtune in points]
 
     def close(self):
         try:

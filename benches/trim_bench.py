@@ -101,16 +101,24 @@ def main():
 
     # trimmed die over VTUNE, in test mode
     session.set_code(code)
-    worst_ua = 0.0
-    worst_mv = 0.0
-    for vtune, net_ua, offset_mv in session.vtune_sweep(RANGE_VTUNE):
-        print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA  buffer offset {offset_mv:+.3f} mV")
-        worst_ua = max(worst_ua, abs(net_ua))
-        if vtune in OFFSET_VTUNE:
-            worst_mv = max(worst_mv, abs(offset_mv))
-    print(f"net_max_ua = {worst_ua:.4f}")
-    print(f"net_max_pct = {percent(worst_ua):.4f}")
-    print(f"offset_mv = {worst_mv:.4f}")
+    sweep = session.vtune_sweep(RANGE_VTUNE)
+    unreached = [vtune for vtune, net_ua, _ in sweep if net_ua is None]
+    for vtune, net_ua, offset_mv in sweep:
+        if net_ua is None:
+            print(f"# vtune {vtune:.2f} V  no operating point reached: {offset_mv}")
+        else:
+            print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA  buffer offset {offset_mv:+.3f} mV")
+    # A figure over points that were not all reached is not given.
+    if unreached:
+        print(f"# no net_max_pct: VTUNE {', '.join(f'{vtune:.2f}' for vtune in unreached)} V not reached")
+    else:
+        worst_ua = max(abs(net_ua) for _, net_ua, _ in sweep)
+        print(f"net_max_ua = {worst_ua:.4f}")
+        print(f"net_max_pct = {percent(worst_ua):.4f}")
+    if set(unreached) & set(OFFSET_VTUNE):
+        print("# no offset_mv: a VTUNE of the offset row was not reached")
+    else:
+        print(f"offset_mv = {max(abs(offset_mv) for vtune, _, offset_mv in sweep if vtune in OFFSET_VTUNE):.4f}")
 
     # second way to every point read
     if mode == "trim":

@@ -356,6 +356,22 @@ the fix.
 
   The third is kept. A 32/2 um mirror with a longer ncas diode was also
   tried for headroom, and left the right cascode with 0.14 V across it.
+- On the extracted core, in the CI run of 22 December 2026, the trim bench
+  read the offset after trim at VTUNE 0.6, 1.5 and 2.4 V over 30 samples at
+  every corner. The worst is sample 18 at every corner: 10.17 mV (tt),
+  9.15 mV (ss) and 11.07 mV (ff), at VTUNE 0.6 V, against 10 mV. The spread
+  is 2.9 to 3.3 mV sigma at 0.6 and 1.5 V, where the NMOS pair leads, and
+  1.8 mV at 2.4 V. The extracted cells change the order of the random
+  draws, so these 30 samples are not those of the schematic runs above.
+  Turning mismatch off by groups on sample 18 (mm_ok, scratch copy) gave
+  figures that cannot add up: each of four unrelated groups (steering,
+  tails, class-AB stacks, bias) alone took the offset from 9.88 mV to under
+  1.4 mV at typical and VTUNE 1.0 V, which points to the switch changing
+  the draws of every later device. After the three attempts above, the row
+  stays open in signoff/pending with this figure. A fourth attempt needs
+  about 2.4 mV sigma, from the top sources as well as the pair and the
+  mirror, while the fast corner keeps its phase margin above 60 degrees
+  (63.07 degrees now).
 - The operating point failed in a few of 54 loop cases of the first cut
   without a nodeset on dummy. The replica tail above removed the false
   branch behind those failures. The macro benches still start dummy at
@@ -524,6 +540,23 @@ the fix.
   9 nA apart between the two ways. The second way now steps exactly 5 C
   from a start a whole number of steps away, and every sweep checks its
   number of points.
+- In the first CI run with the VTUNE sweep in the trim bench, the sweep
+  down from 1.5 V of ss_3v0_m40c sample 15 stopped at 0.92 V. Continuation
+  in 10 mV steps stopped at the same place, and ngspice's fallback, a 10 us
+  transient, went on from a point with the power-on delay discharged
+  (por at 0.20 V behind its 12.8 Mohm resistor), and read +14.6 uA below
+  0.9 V. Continuation up from 0.6 V stopped at 0.70 V and went on at
+  +14.8 uA with por 0.28 mV below its source. A cold start at 0.85 V
+  reached by temperature from 27.5 C reads +0.23 uA with every filter
+  settled, on the trend of the points above, but every start tried at
+  0.7 V ended on a false point. Whether the circuit has a second state
+  there at -40 C, or ngspice does not find its one state, is open. A point
+  that the sweep does not reach, or reaches with a filter or the power-on
+  delay unsettled, is now read on its own, from the solution kept at the
+  condition or by steps of 5 C from a cold start. The power-on delay is
+  checked with the gate filters at every point. A point that no way
+  reaches is printed as such, and the sample's range figure is not given,
+  so the row is open in signoff/pending for it.
 - The buffer offset bench opened a session of its own for each of its 90
   samples. The trim bench now reads the offset, with the net current over
   VTUNE, on the trimmed die in its own session, and the offset bench is
