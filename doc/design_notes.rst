@@ -520,12 +520,17 @@ the fix.
   gain bench now caps its step at 10 ps. On the extraction at typical, the
   difference between its 5 and 25 ps points reads 1.6402 uA with a 1 ps
   cap, 1.6422 with 3 ps, 1.6379 with 10 ps and 1.6407 with 20 ps, and a
-  run takes 7.3 minutes. A tighter truncation tolerance (trtol 1) moved the
+  run takes 7.3 minutes at typical on an idle machine (at most 10.4 in a
+  CI run with eight runs at a time). A tighter truncation tolerance (trtol 1) moved the
   difference by 0.6 %, so the default is kept. The lock and acquire benches
   run at reltol 1e-3 with an 80 ps cap. Over the first 100 ns at typical
   the peak and mean phase error read 254.25 and -140.30 ps, against 254.23
   and -140.34 ps at reltol 1e-4 with a 20 ps cap, in 62 s against 145 s.
-  The whole lock run takes 13 to 14 minutes at each corner.
+  Over the whole 1.5 us at typical the peak and mean phase error in lock
+  read 10.99 and -10.86 ps, against 11.68 and -11.56 ps at reltol 1e-4
+  with a 20 ps cap (a plain ngspice run of 36 minutes), a difference of
+  0.7 ps against the 50 ps row. The whole lock run takes 13 to 14 minutes
+  at each corner.
 - On the extracted core every read of the tester took 6 to 11 s of gmin
   stepping from a cold start, and at ss_3v0_m40c sample 2 a VTUNE sweep at
   -40 C found no operating point from a cold start at all. The tester now
@@ -882,9 +887,10 @@ crossings of the architecture (section 5.1): noise (pfd and the pump),
 range (cp_core, trim_dac and the tester), stability (replica_buffer) and
 startup (bias_gen). cp_core and trim_dac are simulated from their
 extraction. The table below gives the figures of the run of 22 December
-2026 with the design of the CI run. The first crossing was run with a
-draft of the target that also ran mismatch samples; its nominal figures are
-the ones given.
+2026 with trim_dac's first drawing, whose cascodes were unit fingers, and
+the tester of that day. They were not run again after the cascodes were
+redrawn. The first crossing was run with a draft of the target that also
+ran mismatch samples; its nominal figures are the ones given.
 
 .. list-table::
    :header-rows: 1
@@ -938,9 +944,11 @@ the sign-off corners are in the README's results.
 3.2 Mismatch
 ------------
 
-``make mismatch`` runs the trim and range benches at ss_3v0_m40c with 200
-samples and with a second draw of 30 (``--seed 2``), on the schematic,
-because a run on the extracted trim_dac takes about five times as long.
+``make mismatch`` runs the trim bench at ss_3v0_m40c with 200 samples and
+with a second draw of 30 (``--seed 2``), on the schematic. The trim bench
+now reads each trimmed sample's range over VTUNE as well, so the target
+no longer runs the range bench. The runs below were made with the earlier
+target, which ran both benches, and none was run again after the change.
 
 The full target was not run to its end in this work. A first run of the
 trim bench with 200 samples was stopped after 46 samples, because its

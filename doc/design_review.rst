@@ -119,7 +119,7 @@ gave three more cases. Each was checked by the shortest run that shows it.
        sources now sit 0.08 V above their saturation voltage at that point.
      - project rows ``vtune_range_slow_hot`` and ``cp_noise_slow_hot`` (slow
        process, 3.0 V, 85 C) in every signoff run: 0.38 % against 3 % and
-       -110.53 against -110 dBc/Hz.
+       -110.58 against -110 dBc/Hz in the CI run, on the extracted core.
    * - S2
      - The 50 uA reference diodes of the 8:1 mirrors sat in bias_gen, so
        cp_core held only half of each mirror and could not be drawn
@@ -128,8 +128,9 @@ gave three more cases. Each was checked by the shortest run that shows it.
      - Both reference legs, with their cascodes, are in cp_core. Their gates
        leave as pgate_raw and ngate_raw for the filters in bias_gen and come
        back filtered as pgate and ngate.
-     - held by the netlist; the common-centroid layout of cp_core is not
-       built yet (``layout_cp_core`` in signoff/pending).
+     - held by the netlist and by the common-centroid arrays of
+       layout/cp_core.py. cp_core's own configuration holds each mirror's
+       ratio in the CI run: at most 0.39 % against 2 %.
    * - S3
      - A trim code change reaches the pump through the slow gate filter, and
        a tester that reads 0.5 ms later picks the wrong code.
@@ -146,9 +147,10 @@ gave three more cases. Each was checked by the shortest run that shows it.
 Findings U1 to U4 are those of the review of the updated plan (Design
 review of the pilotpump plan, section "Review of the updated plan").
 Rows P1 to P7 are repairs that the first cut's own results called for.
-The table below gives each with its fix and the run that covers it. "The CI run" is the signoff run of every configuration in the
-clean-clone CI of 22 December 2026, with cp_core and trim_dac simulated
-from their extraction.
+The table below gives each with its fix and the run that covers it. "The
+CI run" is the signoff run of every configuration in the clean-clone CI
+of 22 December 2026 named in section 2 of the README, with cp_core and
+trim_dac simulated from their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +177,9 @@ from their extraction.
        every code. The procedure walks from the prediction until the
        reading changes sign and keeps the better bracketing code.
      - trim_dac's own row ``step_error`` in signoff/trim_dac.toml, 30
-       samples at every corner: at most 0.133 step against 0.25 in the
-       run of that configuration on the drawn cell (not yet in the CI
-       run). pytest cases with steps 20 %
-       heavy and 20 % light and offsets of either sign (tests/test_trim.py).
+       samples at every corner: at most 0.090 step against 0.25 in the CI
+       run. pytest cases with steps 20 % heavy and 20 % light and offsets
+       of either sign (tests/test_trim.py).
    * - U3
      - A die needing +32.4 uA of correction kept 2.4 uA at code 31 and
        passed.
@@ -205,15 +206,15 @@ from their extraction.
        their raw gates. The trim and range benches print each sample's
        current at code 16 and around the trimmed code, with its departure
        from the DAC law.
-     - ``trim_residual`` in the CI run: 0.37, 0.40 and 0.34 % over 30
-       samples, worst DAC departure 0.07 step. Trim run of 48 samples
+     - ``trim_residual`` in the CI run: 0.35, 0.42 and 0.35 % over 30
+       samples, worst DAC departure 0.063 step. Trim run of 48 samples
        at ss_3v0_m40c (schematic): worst DAC departure 0.11 step.
    * - P2
      - Two ways of reaching a tester point differed by 0.17 uA.
      - serious
      - Every tester point of every sample is reached a second way, by a
        temperature sweep in steps of 5 C or less.
-     - project row ``tester_reach`` in the CI run: at most 0.00005 uA
+     - project row ``tester_reach`` in the CI run: at most 0.00007 uA
        over 90 samples.
    * - P3
      - A 10 Tohm shunt on every node hid a singular start of the lock
@@ -223,8 +224,8 @@ from their extraction.
        detector's latches. The lock bench starts them cleared by a
        nodeset and carries no shunt.
      - lock bench at ss_3v0_m40c without the shunt (signoff sim,
-       schematic): 7.06 ps. The CI run's figure on the extraction is
-       pending.
+       schematic): 7.06 ps. ``lock`` in the CI run, on the extracted core:
+       10.99, 13.73 and 15.38 ps (tt, ss, ff).
    * - P4
      - Thin margins on the dead-zone rows and the slow-hot floor before
        drawing.
@@ -233,8 +234,9 @@ from their extraction.
        reset delay (design notes, section 2.6). The -111 dBc/Hz aim at
        slow-hot was not reached (-110.53 dBc/Hz on the schematic).
      - gain bench (signoff sim, schematic): 6.71 and 5.49 % (tt), 5.74
-       and 4.70 % (ss), 7.35 and 6.03 % (ff). The figures on the
-       extraction are pending.
+       and 4.70 % (ss), 7.35 and 6.03 % (ff). ``deadzone_lead`` and
+       ``deadzone_lag`` in the CI run, on the extracted core: 3.93 and
+       2.52 % (tt), 3.06 and 3.33 % (ss), 6.07 and 0.73 % (ff).
    * - P5
      - The production trim kept the best of three codes and rejected only
        at the range ends.
@@ -257,4 +259,7 @@ from their extraction.
        (design notes, section 2.3).
      - project row ``buffer_offset``, 30 samples at every corner (signoff
        sim, schematic): 5.92 mV (tt, 29 samples), 5.87 mV (ss) and
-       6.15 mV (ff). The figure on the extraction is pending.
+       6.15 mV (ff). In the CI run, on the extracted core, the offset
+       after trim reads 10.17, 9.15 and 11.07 mV, all sample 18, against
+       10 mV. The row is open in signoff/pending after three attempts
+       (design notes, section 2.3).

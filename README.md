@@ -35,37 +35,46 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 2 Results
 ---------
 
-The table below gives the figures that the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI of 22 December 2026 had
-printed when this was written, with cp_core and trim_dac simulated from
-their extraction (capacitance only) and the other blocks from their
-schematics. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with
-wcs passives, and ff at 3.6 V and 85 C with bcs passives. Every figure in
-the table is extracted.
+The table below gives the figures of the signoff run of
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit a7ca346 on
+22 December 2026 (``bash .ci/run``, 31 minutes on eight cores). cp_core
+and trim_dac are simulated from their extraction (capacitance only), and
+pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
+reports as schematic. Every figure here is from that extracted core.
+Corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives,
+and ff at 3.6 V and 85 C with bcs passives. A row over mismatch samples
+gives the worst of its 30 samples.
 
-| Row                                             | Limit        | tt      | ss      | ff      |
-|-------------------------------------------------|--------------|---------|---------|---------|
-| trim residual, worst of 30 samples (%)          | at most 1    | 0.37    | 0.40    | 0.34    |
-| two ways to each tester point, 30 samples (uA)  | at most 0.05 | 0.00005 | 0.00003 | 0.00005 |
-| net current over VTUNE 0.6 to 2.4 V (%)         | at most 3    | 0.37    | 0.34    | 0.38    |
-| net current over VTUNE at ss, 3.0 V, 85 C (%)   | at most 3    |         | 0.38    |         |
-| charge-pump noise floor (dBc/Hz)                | at most -110 | -112.02 | -112.25 | -111.85 |
-| noise floor at ss, 3.0 V and 85 C (dBc/Hz)      | at most -110 |         | -110.58 |         |
-| buffer phase margin (degrees)                   | at least 60  | 68.60   | 69.61   | 63.07   |
-| supply current (mA)                             | at most 4.5  | 2.58    |         |         |
-| startup from a supply ramp (us)                 | at most 2000 | 52.9    | 89.1    | 30.3    |
-| net current settled after a code step (ms)      | at most 10   | 4.64    | 7.30    | 2.77    |
+| Row                                             | Limit          | tt      | ss      | ff      | Status  |
+|-------------------------------------------------|----------------|---------|---------|---------|---------|
+| trim residual (%)                               | at most 1      | 0.35    | 0.42    | 0.35    | met     |
+| two ways to each tester point (uA)              | at most 0.05   | 0.00007 | 0.00005 | 0.00005 | met     |
+| net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.37    | 0.34    | 0.38    | met     |
+| the same, each sample after its trim (%)        | at most 3      |         | 0.54    |         | open    |
+| net current over VTUNE at ss, 3.0 V, 85 C (%)   | at most 3      |         | 0.38    |         | met     |
+| average gain (nA/ps)                            | 77.52 to 85.64 | 78.85   | 79.36   | 78.53   | met     |
+| local slope, reference leading (%)              | at most 10     | 3.93    | 3.06    | 6.07    | met     |
+| local slope, reference lagging (%)              | at most 10     | 2.52    | 3.33    | 0.73    | met     |
+| charge-pump noise floor (dBc/Hz)                | at most -110   | -112.02 | -112.25 | -111.85 | met     |
+| noise floor at ss, 3.0 V and 85 C (dBc/Hz)      | at most -110   |         | -110.58 |         | met     |
+| buffer phase margin (degrees)                   | at least 60    | 68.60   | 69.61   | 63.07   | met     |
+| buffer offset after trim (mV)                   | at most 10     | 10.17   | 9.15    | 11.07   | missed  |
+| supply current (mA)                             | at most 4.5    | 2.58    |         |         | met     |
+| peak phase error in lock (ps)                   | at most 50     | 10.99   | 13.73   | 15.38   | met     |
+| acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.88    |         |         | met     |
+| startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
+| net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
-That run is not complete and its verdict is not given here. The gain
-bench printed no figure: at ss it found no initial operating point, which
-the shared latch nodeset of ``benches/include/latch_nodeset.sp`` has
-mended since, and at tt and ff it ran past its 30-minute time-out on the
-extracted core. The lock and acquire benches were still running near their
-time-outs. The rows without a figure here are listed in
-``signoff/pending`` until a complete run signs them off. The rows of the
-error and noise model are not built yet. The schematic figures of the
-dead-zone rows after the pfd repair are in section 2.6 of
-``doc/design_notes.rst``, and those of the buffer offset in section 2.3.
+The run ends in SIGNOFF OPEN, and two rows besides those of the error and
+noise model, which is not built yet, stand in ``signoff/pending``. The
+buffer offset misses its 10 mV at tt and ff in one sample, sample 18, after
+the three attempts of section 2.3 of ``doc/design_notes.rst``. The range of
+each sample has no figure for sample 15 at ss, whose operating point at
+VTUNE 0.70 and 0.90 V and -40 C no way reached (section 2.5 of the design
+notes); its figure of 0.54 % is the worst of the other 29 samples. The
+drawn cells' own configurations pass in the same CI run: cp_core's mirror
+ratio is at most 0.39 % against 2 %, and trim_dac's step error at most
+0.090 step against 0.25 over 30 samples at every corner.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -92,6 +101,11 @@ DAC does. A rejected die is never clipped into a pass.
 Every code change reaches the pump through the DOWN gate filter, whose time
 constant is 1.97 ms at the slow cold corner. The tester therefore waits
 10 ms, five time constants, after every code change before it reads.
+
+The trim bench (``benches/trim_bench.py``) runs this procedure on a
+simulated tester for each mismatch sample, then reads the trimmed die at
+the corner: the residual at VTUNE 1.5 V, the net current and the buffer
+offset over VTUNE 0.6 to 2.4 V, and every tester point a second way.
 
 4 Running it
 ------------
@@ -140,37 +154,36 @@ extraction. CI runs every configuration under ``signoff/``.
 -----------------
 
 Each bench run is one ngspice thread. The table below gives the run time of
-each bench, summed over its corners and samples, in the signoff run of
-22 December 2026 with eight runs on eight cores. A run's time is taken from
-the times of the files in its folder, from its netlist to its log.
+each bench of ``signoff/pilotpump.toml``, summed over its corners and
+samples, in the CI run of section 2, with eight runs on eight cores. A
+run's time is taken from the times of the files in its folder, from its
+netlist to its log.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
-| acquire   | 1    | 10.0           | 10.0              |
-| lock      | 3    | 32.8           | 11.1              |
-| gain      | 3    | 20.1           | 7.8               |
-| trim      | 90   | 25.1           | 3.3               |
-| noise     | 4    | 5.9            | 1.8               |
-| range     | 4    | 2.8            | 0.8               |
-| supply    | 1    | 2.3            | 2.3               |
-| stability | 3    | 1.9            | 0.7               |
-| startup   | 3    | 0.9            | 0.3               |
-| settle    | 3    | 0.4            | 0.2               |
-| all       | 115  | 102.1          |                   |
+| trim      | 90   | 90.1           | 14.1              |
+| lock      | 3    | 36.0           | 12.7              |
+| gain      | 3    | 24.2           | 8.7               |
+| noise     | 4    | 16.5           | 4.7               |
+| acquire   | 1    | 9.3            | 9.3               |
+| supply    | 1    | 6.6            | 6.6               |
+| stability | 3    | 6.1            | 2.3               |
+| startup   | 3    | 2.4            | 0.9               |
+| range     | 4    | 1.4            | 0.4               |
+| settle    | 3    | 1.0            | 0.4               |
+| all       | 115  | 193.7          |                   |
 
-The measured rate of a transient of the whole macro at tt is 33 s per 15
-reference cycles with a 20 ps step cap (lock bench, 306 cycles in 664 s),
-and 104 s per 15 cycles with the 3 ps cap of the gain bench (54 cycles in
-376 s). Both are above the 20 s per 15 cycles that the architecture
-planned. The planted fault reruns the range bench at every corner in a
-further 95 s. The whole CI run took 18 minutes on eight cores.
-
-On the extracted core, in the CI run of 22 December 2026 with eight runs
-at a time and two runs of ``make crossings`` beside them, the trim bench
-took 240 minutes of run time over its 90 runs (longest 19 minutes), and
-the gain bench ran past its 30-minute time-out at tt and ff, so that run
-is far above the 30-minute aim. Every finger of the drawn cells is a
-device of its own in the extraction.
+The longest trim run is sample 15 at ss, whose VTUNE sweep falls back to
+reading points one by one (section 2 above). A typical trim run takes 0.5
+to 1 minute. The planted fault reruns the range bench at every corner in
+a further 30 s, and trim_dac's own configuration runs its 90 step runs in
+109 s. The whole CI run took 31 minutes on eight cores, 208 minutes of CPU.
+The extracted core costs about three times the schematic in a transient.
+With a 20 ps cap, a 100 ns run of the lock bench at tt took 145 s, 107 s
+per 15 reference cycles against 33 s on the schematic, and 117 s of it
+went to loading devices. The lock and acquire benches therefore run with a
+relaxed tolerance and the gain bench with a 10 ps cap (section 2.5 of the
+design notes).
 
 7 Layout
 --------
@@ -179,14 +192,15 @@ cp_core and trim_dac are drawn by the scripts ``layout/cp_core.py`` and
 ``layout/trim_dac.py``, which place the kit's PCells and strap them by
 hand. Each 8:1 mirror of cp_core is one common-centroid array of its nine
 units, with dummies at the row ends and source straps fed at the centre.
-The DAC's reference, fixed and trim fingers share one array, with each bit
-placed symmetrically about its centre. The table below gives each cell's
-area from the signoff runs of the CI run.
+The DAC's reference, fixed and trim source fingers share one array, with
+each bit placed symmetrically about its centre, and its cascodes are a few
+wide fingers beside it. The table below gives each cell's area from the
+signoff runs of the CI run of section 2, and the devices of its extraction.
 
-| Cell     | Area (um2) | Devices drawn |
-|----------|------------|---------------|
-| cp_core  | 22,750     | 30 after merging |
-| trim_dac | 55,879     | 609 fingers, 57 after merging |
+| Cell     | Area (um2) | Devices drawn                  |
+|----------|------------|--------------------------------|
+| cp_core  | 22,750     | 157 fingers, 30 after merging  |
+| trim_dac | 50,998     | 334 fingers, 57 after merging  |
 
 ![cp_core](doc/cp_core_layout.png)
 
