@@ -201,20 +201,20 @@ class Session:
         From a zero start some mismatch samples find no operating point,
         and which ones depends on the starting temperature, so a failed
         sweep is retried from a slightly different start. A point whose
-        filtered gates sit away from their raw gates is false and is
+        gate filters or power-on delay are not settled is false and is
         retried the same way. Later points at the condition start from the
         first one, and one that fails there starts cold and is kept in its
         place."""
-        if self.anchored == (self.vdd, self.temp):
-            if self.sweep(self.temp + START_OFFSETS[0], 1) is None:
-                return 1e6 * self.last_value("i(vsense)")
+        kept_ua = self.net_ua_kept()
+        if kept_ua is not None:
+            return kept_ua
+        if self.anchored:
             self.release()
         for offset in START_OFFSETS:
             result = self.sweep(TESTER_TEMP + offset, 1)
             if result is None:
                 net_ua = 1e6 * self.last_value("i(vsense)")
-                if self.anchored != (self.vdd, self.temp):
-                    self.anchor()
+                self.anchor()
                 return net_ua
             failure = result
         raise failure
@@ -244,12 +244,20 @@ class Session:
         """Net current at another VTUNE of this condition, from the kept
         solution, or else by steps of 5 C from a cold start."""
         self.set_vtune(vtune)
-        if self.anchored == (self.vdd, self.temp):
-            if self.sweep(self.temp + START_OFFSETS[0], 1) is None:
-                return 1e6 * self.last_value("i(vsense)")
+        kept_ua = self.net_ua_kept()
+        if kept_ua is not None:
+            return kept_ua
         net_ua = self.net_ua_fine()
         self.anchor()
         return net_ua
+
+    def net_ua_kept(self):
+        """Net current from the solution kept at this condition, or None."""
+        if self.anchored != (self.vdd, self.temp):
+            return None
+        if self.sweep(self.temp + START_OFFSETS[0], 1) is not None:
+            return None
+        return 1e6 * self.last_value("i(vsense)")
 
     def sweep(self, first, steps):
         """Sweep temperature from first to the point in equal steps."""
