@@ -57,7 +57,7 @@ CROSSINGS := benches/crossings/crossings.toml
 SHORTEST  := noise range stability startup
 JOBS      ?= 4
 
-crossings:
+crossings: layout
 	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossings/ff_3v0_85c
 	signoff sim $(CONFIG) $(SHORTEST) --corner ff_3v6_85c --at temp=-40 --samples 0 -j $(JOBS) --out build/crossings/ff_3v6_m40c
 	signoff sim $(CONFIG) $(SHORTEST) --corner ss_3v0_m40c --at vdd=3.6 --at temp=85 --samples 0 -j $(JOBS) --out build/crossings/ss_3v6_85c
@@ -65,11 +65,11 @@ crossings:
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 0 -j $(JOBS) --out build/crossings/ff_wcs
 
 # The trim bench also reads each sample's net current over VTUNE after its
-# trim, so these runs give the range of every sample as well. Run on the
-# schematic, to keep 230 sessions short; CI runs the extraction.
-mismatch:
-	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/trim_200
-	signoff sim $(CONFIG) trim --schematic --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
+# trim, so these runs give the range of every sample as well. cp_core and
+# trim_dac are simulated from their extraction, as in sign-off.
+mismatch: layout
+	signoff sim $(CONFIG) trim --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/trim_200
+	signoff sim $(CONFIG) trim --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
 
 # ============================================================================
 # Tests and sign-off

@@ -37,8 +37,18 @@ SETTLED = (("xdut.pgate", "xdut.pgate_raw"), ("xdut.ngate", "xdut.ngate_raw"),
 
 # Starting guesses kept from a solution leave out the DAC's switch nodes,
 # which follow the code (with them, a guess from another code failed), and
-# the nodes that the VTUNE source holds.
-NOT_KEPT = re.compile(r"#|xdac\.(on|off)\d|xdac\.unit\dout|^v\((held|cpout)\)$")
+# the nodes that the VTUNE sources hold.
+NOT_KEPT = re.compile(r"#|xdac\.(on|off)\d|xdac\.unit\dout|^v\((held|cpout|step)\)$")
+
+# Transient read of a point that no DC analysis reaches: the source moves
+# from the tester's VTUNE in RAMP_S and the reading waits the tester's
+# 10 ms, five time constants of the slowest gate filter. The current may
+# move at most DRIFT_UA over the last LATE_S.
+RAMP_S     = 1e-3
+WAIT_S     = 10e-3
+MAX_STEP_S = 50e-6
+LATE_S     = 1e-3
+DRIFT_UA   = 0.01
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -73,7 +83,9 @@ FIXTURE = """\
 rref     ref     0       50
 rdiv     div     0       50
 vsense   cpout   held    0
-vtune    held    0       {vtune}
+vtune    held    step    {vtune}
+* Moves VTUNE in a transient read, and is 0 V in every DC analysis.
+vstep    step    0       dc 0  pwl(0 0 1 0)
 .end
 """
 
@@ -167,13 +179,17 @@ class Session:
         and some samples find no point from a cold start at -40 C. From a
         solution of the same condition a point converges in a few
         iterations."""
+        guesses = [f".nodeset {name}={value:.10g}" for name, value in self.solution()
+                   if not NOT_KEPT.search(name)]
+        self.reload(guesses)
+        self.anchored = (self.vdd, self.temp)
+
+    def solution(self):
+        """Node voltages at the last point of the last analysis."""
         self.run("unlet last")
         self.run("write anchor.raw")
         names, point = last_point(self.workdir / "anchor.raw")
-        guesses = [f".nodeset {name}={value:.10g}" for name, value in zip(names, point)
-                   if name.startswith("v(") and not NOT_KEPT.search(name)]
-        self.reload(guesses)
-        self.anchored = (self.vdd, self.temp)
+        return [(name, value) for name, value in zip(names, point) if name.startswith("v(")]
 
     def release(self):
         """Start cold again, as the second way of reaching a point must."""
@@ -182,6 +198,7 @@ class Session:
 
     def reload(self, guesses):
         """Load the deck again with this supply and these guesses."""
+        self.guesses = guesses
         (self.workdir / "condition.sp").write_text(f".param vdd={self.vdd}\n")
         (self.workdir / "anchor.sp").write_text("".join(line + "\n" for line in guesses))
         if self.loaded:
@@ -241,15 +258,68 @@ class Session:
         raise failure
 
     def net_ua_at(self, vtune):
-        """Net current at another VTUNE of this condition, from the kept
-        solution, or else by steps of 5 C from a cold start."""
+        """Net current and buffer offset at another VTUNE of this condition.
+
+        The DC point starts from the solution kept at the condition. Where
+        it fails, or ends false, the point is read by a transient from the
+        tester's VTUNE, as the tester reads it."""
         self.set_vtune(vtune)
         kept_ua = self.net_ua_kept()
         if kept_ua is not None:
-            return kept_ua
-        net_ua = self.net_ua_fine()
-        self.anchor()
-        return net_ua
+            return kept_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)")
+        return self.net_ua_stepped(vtune)
+
+    def net_ua_stepped(self, vtune):
+        """Net current and buffer offset at vtune by a slow transient.
+
+        The transient starts from the DC point at the tester's VTUNE, which
+        every sample reaches, moves the source to vtune and waits. Every
+        node of the macro starts at that solution by .ic: a transient's own
+        operating point at the corner ended with pgate 3.1 mV off its raw
+        gate, and the next DC point started from there. The gate filters
+        and the power-on delay must be settled at the first and last
+        points, and the current may not drift over the last millisecond.
+        At ss_3v0_m40c sample 15 every DC start at VTUNE 0.7 V and -40 C
+        failed or ended with por discharged, while a 6 ms transient ramp
+        through that range moved every node smoothly."""
+        self.set_vtune(TESTER_VTUNE)
+        self.net_ua()
+        start = [f".ic {name}={value:.10g}" for name, value in self.solution()
+                 if (name.startswith("v(xdut.") or name == "v(iref)") and "#" not in name]
+        kept, anchored = self.guesses, self.anchored
+        self.reload(start)
+        stop = RAMP_S + WAIT_S
+        self.run(f"alter @vstep[pwl] = [ 0 0 {RAMP_S} {vtune - TESTER_VTUNE:.6f} ]")
+        self.run(f"option temp={self.temp}")
+        try:
+            self.run(f"tran {MAX_STEP_S / 5} {stop} 0 {MAX_STEP_S}")
+            result = self.stepped_result(vtune, stop)
+        finally:
+            self.reload(kept)
+            self.anchored = anchored
+        return result
+
+    def stepped_result(self, vtune, stop):
+        """Checked net current and offset at the end of a transient read."""
+        command = f"transient read at VTUNE {vtune}"
+        reached = self.last_value("v(held)")
+        if abs(reached - vtune) > 1e-6:
+            raise SimulationError(f"{command}: VTUNE ended at {reached} V")
+        for node, reference in SETTLED:
+            for where, across in (("first", self.first_value(f"v({node}) - v({reference})")),
+                                  ("last", self.last_value(f"v({node}) - v({reference})"))):
+                if abs(across) > SETTLED_V:
+                    raise SimulationError(f"{command}: {node} sits {1e6 * across:.1f} uV "
+                                          f"from {reference} at the {where} point")
+        net_ua = 1e6 * self.last_value("i(vsense)")
+        # spread over the last millisecond, padded with the last value
+        self.run(f"let late = time ge {stop - LATE_S}")
+        self.run(f"let late = 1e6 * (late * i(vsense) + (1 - late) * {net_ua * 1e-6:.12e})")
+        drift_ua = self.value("vecmax(late)") - self.value("vecmin(late)")
+        if drift_ua > DRIFT_UA:
+            raise SimulationError(f"{command}: current moved {drift_ua:.4f} uA "
+                                  f"over the last {1e3 * LATE_S:g} ms")
+        return net_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)")
 
     def net_ua_kept(self):
         """Net current from the solution kept at this condition, or None."""
@@ -279,6 +349,12 @@ class Session:
                                        f"{1e6 * across:.1f} uV from {reference}")
         return None
 
+    def first_value(self, expression):
+        """Value of expression at the first point of the analysis."""
+        self.run(f"let first = {expression}")
+        self.run("let first = first[0]")
+        return self.value("first")
+
     def last_value(self, expression):
         """Value of expression at the last point of the sweep."""
         self.run(f"let last = {expression}")
@@ -291,13 +367,11 @@ class Session:
         Each sweep starts at the tester's VTUNE, from the solution kept at
         this condition, and runs outward, one continuation sweep each way.
         A cold start there failed for a sample at -40 C. A point that the
-        sweep does not reach, or reaches false, is read on its own as the
-        tester reads: at ss_3v0_m40c sample 15 the sweep down stopped at
-        0.92 V, and ngspice's fallback went on from a false point with the
-        power-on delay discharged, and a cold start at 0.7 V failed after
-        three minutes of gmin and source stepping. Returns (vtune, net_ua,
-        offset_mv) by VTUNE, the offset being dummy against cpout, or
-        (vtune, None, reason) for a point that no way reached."""
+        sweep does not reach, or reaches false, is read on its own, by a DC
+        point from the kept solution or else by a slow transient (see
+        net_ua_stepped). Returns (vtune, net_ua, offset_mv) by VTUNE, the
+        offset being dummy against cpout, or (vtune, None, reason) for a
+        point that no way reached."""
         self.set_vtune(TESTER_VTUNE)
         self.net_ua()
         step = points[1] - points[0]
@@ -324,11 +398,11 @@ class Session:
                     results[vtune] = (vtune, self.value(f"net[{index}]"), self.value(f"offset[{index}]"))
         for vtune in sorted(set(round(vtune, 3) for vtune in points) - set(results)):
             try:
-                net_ua = self.net_ua_at(vtune)
+                net_ua, offset_mv = self.net_ua_at(vtune)
             except SimulationError as error:
                 results[vtune] = (vtune, None, str(error))
                 continue
-            results[vtune] = (vtune, net_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)"))
+            results[vtune] = (vtune, net_ua, offset_mv)
         self.set_vtune(TESTER_VTUNE)
         return [results[round(vtune, 3)] for vtune in points]
 
