@@ -560,8 +560,38 @@ the fix.
   delay unsettled, is now read on its own, from the solution kept at the
   condition or by steps of 5 C from a cold start. The power-on delay is
   checked with the gate filters at every point. A point that no way
-  reaches is printed as such, and the sample's range figure is not given,
-  so the row is open in signoff/pending for it.
+  reaches is printed as such, and the sample's range figure is not given.
+- That left sample 15 without a range figure, so the question was settled
+  by a transient (sample 15 replayed by hand with the header and netlist
+  of the signoff run, whose reads it repeats to the last digit). From the
+  DC point at VTUNE 1.5 V and code 17, VTUNE was ramped to 0.6 V over
+  2 ms, held for 0.8 ms, ramped back over 2 ms and held for 1 ms. Every
+  node moved smoothly both ways, por stayed at its source and the net
+  current went from -0.84 uA through +0.26 uA at 0.92 V to +1.00 uA and
+  back, with no step and no difference between the two directions beyond
+  the gate filters' lag. The circuit has one state there, and the DC
+  failures are ngspice's. The only lag is the DOWN gate filter's, about
+  50 uV at a ramp of 0.45 V/ms, from about 6.5 fF between the pump output
+  and ngate.
+- A point that no DC analysis reaches is now read by a transient, as the
+  tester would read it. The transient starts from the DC point at the
+  tester's VTUNE, with every node of the macro set there by .ic, moves
+  VTUNE in 1 ms and reads after the tester's 10 ms wait. The filters and
+  the power-on delay must be settled at its first and last points, and the
+  current may move at most 0.01 uA over its last millisecond. The first
+  version started from the transient's own operating point, which at
+  -40 C ended with pgate 3.1 mV below its raw gate, and the next DC read
+  started from that false state. On sample 15 the transient read gives
+  +0.791, +0.339, -0.045 and -0.833 uA at 0.6, 0.8, 1.0 and 1.5 V, where
+  the DC point reads +0.783, +0.330, -0.053 and -0.840 uA. The two
+  analyses differ by 7 to 9 nA at each point, also at 1.5 V with no ramp,
+  and the filtered gates end about 1 uV from their DC values. DC reads of
+  one point differ as much between starting states: 1.1 V read -0.228 uA
+  in the signoff run and -0.220 uA when its DC point followed a transient
+  read. Both are far inside the 0.05 uA of tester_reach. At 0.7 and
+  0.9 V, which no DC analysis reached, the transient reads +0.553 and
+  +0.141 uA, on the trend. The sample's largest net current after trim
+  over VTUNE 0.6 to 2.4 V is 1.353 uA (0.34 %), at 2.4 V.
 - The buffer offset bench opened a session of its own for each of its 90
   samples. The trim bench now reads the offset, with the net current over
   VTUNE, on the trimmed die in its own session, and the offset bench is
@@ -886,11 +916,9 @@ results, and the -111 dBc/Hz aim stays open.
 crossings of the architecture (section 5.1): noise (pfd and the pump),
 range (cp_core, trim_dac and the tester), stability (replica_buffer) and
 startup (bias_gen). cp_core and trim_dac are simulated from their
-extraction. The table below gives the figures of the run of 22 December
-2026 with trim_dac's first drawing, whose cascodes were unit fingers, and
-the tester of that day. They were not run again after the cascodes were
-redrawn. The first crossing was run with a draft of the target that also
-ran mismatch samples; its nominal figures are the ones given.
+extraction, with their cascodes drawn as a few wide fingers, and the
+tester reads as in section 2.5. The table below gives the figures of the
+run of 23 December 2026 (``make crossings``, commit 44d49b4).
 
 .. list-table::
    :header-rows: 1
@@ -922,7 +950,7 @@ ran mismatch samples; its nominal figures are the ones given.
    * - ss, 3.0 V, -40 C, bcs passives
      - 396
      - -112.30
-     - 0.38
+     - 0.34
      - 60.8
      - 44.7
    * - ff, 3.6 V, 85 C, wcs passives
@@ -933,6 +961,10 @@ ran mismatch samples; its nominal figures are the ones given.
      - 60.3
 
 Every row holds at every crossing, so no crossing became a project row.
+The figures are those of the run of 22 December 2026 with trim_dac's
+first drawing within 0.04 % of net current, and equal elsewhere. The
+crossing with slow transistors and bcs passives also ran the slow-hot
+rows at 85 C: 0.38 % over VTUNE and -110.58 dBc/Hz, with t_on 474 ps.
 Two figures are close to their limits. The buffer's phase margin is
 60.8 degrees with slow transistors and bcs passives, and 62.3 degrees
 with fast transistors at 3.0 V. Its cause at the first of these was not
@@ -945,21 +977,59 @@ the sign-off corners are in the README's results.
 ------------
 
 ``make mismatch`` runs the trim bench at ss_3v0_m40c with 200 samples and
-with a second draw of 30 (``--seed 2``), on the schematic. The trim bench
-now reads each trimmed sample's range over VTUNE as well, so the target
-no longer runs the range bench. The runs below were made with the earlier
-target, which ran both benches, and none was run again after the change.
+with a second draw of 30 (``--seed 2``), with cp_core and trim_dac
+simulated from their extraction as in sign-off. The trim bench reads each
+trimmed sample's range over VTUNE and its buffer offset as well, so the
+target gives the range of every sample without the range bench. The
+table below gives the run of 23 December 2026 (``make mismatch JOBS=5``,
+commit 44d49b4). Pre-trim error is given as the mean and three sigma at
+the corner, VTUNE 1.5 V and code 16.
 
-The full target was not run to its end in this work. A first run of the
-trim bench with 200 samples was stopped after 46 samples, because its
-figures showed the false tester points of section 2.5 (sample 11 read
-code 16 2.46 steps off the DAC law at -40 C and 1.31 % after trim,
-sample 4 read 4.0 uA apart by its two ways at 27 C). After the power-on
-inverter and the tester were mended, the trim bench ran the first 48
-samples of the same draw (signoff sim, schematic, 22 December 2026). The
-worst residual is 0.42 % (sample 26, code 15), the pre-trim error spans
--1.82 to +1.31 % (mean and 3 sigma), the codes run from 13 to 18, no die is
-rejected, the worst departure from the DAC law is 0.11 step, and the two
-ways of reaching each point agree exactly. The 200-sample range run and
-the second draw of 30 of both benches are not run yet. On the schematic a
-trim sample takes about 24 s of CPU and a range sample about 30 s.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 200 samples
+     - Second draw, 30 samples
+   * - Codes chosen (count of dies)
+     - 13 (2), 14 (14), 15 (56), 16 (88), 17 (25), 18 (12), 19 (3)
+     - 14 (2), 15 (8), 16 (10), 17 (8), 18 (2)
+   * - Dies rejected
+     - none
+     - none
+   * - Pre-trim error, mean and three sigma (%)
+     - -0.19, -1.94 to +1.56
+     - -0.10, -1.76 to +1.55
+   * - Worst residual after trim (%)
+     - 0.44 (sample 143, code 15)
+     - 0.41 (sample 20004, code 15)
+   * - Residual, mean and sigma (%)
+     - 0.16, 0.11
+     - 0.17, 0.11
+   * - Worst net current over VTUNE 0.6 to 2.4 V (%)
+     - 0.60 (sample 104, code 18)
+     - 0.54 (sample 20004, code 15)
+   * - Worst buffer offset (mV)
+     - 9.15 (sample 18, code 16)
+     - 6.72 (sample 20002, code 17)
+   * - Worst departure from the DAC law (step)
+     - 0.116 (sample 139, code 15)
+     - 0.076 (sample 20013, code 15)
+   * - Largest difference between the two ways (uA)
+     - 0.00007
+     - 0.00006
+
+Every sample of both draws has every figure. In 10 of the 200 samples
+(15, 51, 97, 116, 119, 143, 151, 152, 162 and 183) one to three VTUNE
+points at -40 C were reached by no DC analysis and were read by the
+transient of section 2.5. None of the second draw needed it. The worst
+buffer offset of the 200 samples is sample 18 again, below the 10 mV at
+this corner, while the same sample misses it at tt and ff in the CI run
+(section 2.3). From the first sample's netlist to the last sample's log,
+the 200 samples took 54 minutes on five cores and the second draw 6.
+
+Before the tester's mend, a first run of the trim bench on the schematic
+with 200 samples was stopped after 46 samples, because its figures showed
+the false tester points of section 2.5 (sample 11 read code 16 2.46 steps
+off the DAC law at -40 C and 1.31 % after trim, sample 4 read 4.0 uA apart
+by its two ways at 27 C).

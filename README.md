@@ -214,5 +214,5 @@ doc/cp_core_layout.png``.
 ------------------------
 
 ``make crossings`` and ``make mismatch`` run outside CI. Section 3 of
-``doc/design_notes.rst`` gives their figures, misses included.
+the design notes give their figures, misses included.
 
