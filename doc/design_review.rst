@@ -149,8 +149,8 @@ review of the pilotpump plan, section "Review of the updated plan").
 Rows P1 to P7 are repairs that the first cut's own results called for.
 The table below gives each with its fix and the run that covers it. "The
 CI run" is the signoff run of every configuration in the clean-clone CI
-of 22 December 2026 named in section 2 of the README, with cp_core and
-trim_dac simulated from their extraction.
+of commit 09d5dc2 on 23 December 2026 named in section 2 of the README,
+with cp_core and trim_dac simulated from their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +205,14 @@ trim_dac simulated from their extraction.
        rejects any point whose filtered gates sit more than 20 uV from
        their raw gates. The trim and range benches print each sample's
        current at code 16 and around the trimmed code, with its departure
-       from the DAC law.
+       from the DAC law. A VTUNE point that no DC analysis reaches is read
+       by a slow transient from the settled point at the tester's VTUNE.
      - ``trim_residual`` in the CI run: 0.35, 0.42 and 0.35 % over 30
-       samples, worst DAC departure 0.063 step. Trim run of 48 samples
-       at ss_3v0_m40c (schematic): worst DAC departure 0.11 step.
+       samples, worst DAC departure 0.063 step. ``vtune_range_samples``
+       in the CI run: every one of 30 samples read, at most 0.54 %, with
+       three points of sample 15 read by the transient. ``make mismatch``
+       on the extraction (design notes, section 3.2): worst DAC departure
+       0.116 step and range 0.60 % over 200 samples.
    * - P2
      - Two ways of reaching a tester point differed by 0.17 uA.
      - serious

@@ -36,8 +36,8 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit a7ca346 on
-22 December 2026 (``bash .ci/run``, 31 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit 09d5dc2 on
+23 December 2026 (``bash .ci/run``, 31 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
 reports as schematic. Every figure here is from that extracted core.
@@ -50,7 +50,7 @@ gives the worst of its 30 samples.
 | trim residual (%)                               | at most 1      | 0.35    | 0.42    | 0.35    | met     |
 | two ways to each tester point (uA)              | at most 0.05   | 0.00007 | 0.00005 | 0.00005 | met     |
 | net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.37    | 0.34    | 0.38    | met     |
-| the same, each sample after its trim (%)        | at most 3      |         | 0.54    |         | open    |
+| the same, each sample after its trim (%)        | at most 3      |         | 0.54    |         | met     |
 | net current over VTUNE at ss, 3.0 V, 85 C (%)   | at most 3      |         | 0.38    |         | met     |
 | average gain (nA/ps)                            | 77.52 to 85.64 | 78.85   | 79.36   | 78.53   | met     |
 | local slope, reference leading (%)              | at most 10     | 3.93    | 3.06    | 6.07    | met     |
@@ -65,16 +65,17 @@ gives the worst of its 30 samples.
 | startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
 | net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
-The run ends in SIGNOFF OPEN, and two rows besides those of the error and
-noise model, which is not built yet, stand in ``signoff/pending``. The
+The run ends in SIGNOFF OPEN, and one row besides those of the error and
+noise model, which is not built yet, stands in ``signoff/pending``. The
 buffer offset misses its 10 mV at tt and ff in one sample, sample 18, after
-the three attempts of section 2.3 of ``doc/design_notes.rst``. The range of
-each sample has no figure for sample 15 at ss, whose operating point at
-VTUNE 0.70 and 0.90 V and -40 C no way reached (section 2.5 of the design
-notes); its figure of 0.54 % is the worst of the other 29 samples. The
-drawn cells' own configurations pass in the same CI run: cp_core's mirror
-ratio is at most 0.39 % against 2 %, and trim_dac's step error at most
-0.090 step against 0.25 over 30 samples at every corner.
+the three attempts of section 2.3 of the design notes. Every sample of
+every row has its figure. At ss, no DC analysis reached three VTUNE points
+of sample 15 at -40 C in this run (0.7, 0.9 and 1.1 V), and the trim bench
+read them by a slow transient from the settled point at the tester's VTUNE
+(section 2.5 of the design notes). The sample's range is 0.34 %. The drawn cells' own configurations
+pass in the same CI run: cp_core's mirror ratio is at most 0.39 % against
+2 %, and trim_dac's step error at most 0.090 step against 0.25 over 30
+samples at every corner.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -161,23 +162,26 @@ netlist to its log.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
-| trim      | 90   | 90.1           | 14.1              |
-| lock      | 3    | 36.0           | 12.7              |
-| gain      | 3    | 24.2           | 8.7               |
-| noise     | 4    | 16.5           | 4.7               |
-| acquire   | 1    | 9.3            | 9.3               |
-| supply    | 1    | 6.6            | 6.6               |
-| stability | 3    | 6.1            | 2.3               |
-| startup   | 3    | 2.4            | 0.9               |
+| trim      | 90   | 86.3           | 9.0               |
+| lock      | 3    | 37.4           | 12.9              |
+| gain      | 3    | 25.0           | 9.1               |
+| noise     | 4    | 16.4           | 4.7               |
+| acquire   | 1    | 9.9            | 9.9               |
+| supply    | 1    | 6.9            | 6.9               |
+| stability | 3    | 6.1            | 2.4               |
+| startup   | 3    | 2.7            | 1.0               |
 | range     | 4    | 1.4            | 0.4               |
-| settle    | 3    | 1.0            | 0.4               |
-| all       | 115  | 193.7          |                   |
+| settle    | 3    | 1.1            | 0.4               |
+| all       | 115  | 193.3          |                   |
 
-The longest trim run is sample 15 at ss, whose VTUNE sweep falls back to
-reading points one by one (section 2 above). A typical trim run takes 0.5
-to 1 minute. The planted fault reruns the range bench at every corner in
-a further 30 s, and trim_dac's own configuration runs its 90 step runs in
-109 s. The whole CI run took 31 minutes on eight cores, 208 minutes of CPU.
+The longest trim run is sample 15 at ss. Its VTUNE sweep down from 1.5 V
+fails after 3 minutes of gmin and source stepping, and three of its points
+take the transient read (section 2 above). A typical trim run takes 0.5 to
+1 minute. The planted fault reruns the range bench at every corner in a
+further 36 s, and trim_dac's own configuration runs its 90 step runs in
+110 s. The whole CI run took 31 minutes on eight cores, 208 minutes of
+CPU.
+
 The extracted core costs about three times the schematic in a transient.
 With a 20 ps cap, a 100 ns run of the lock bench at tt took 145 s, 107 s
 per 15 reference cycles against 33 s on the schematic, and 117 s of it
@@ -214,5 +218,5 @@ doc/cp_core_layout.png``.
 ------------------------
 
 ``make crossings`` and ``make mismatch`` run outside CI. Section 3 of
-the design notes give their figures, misses included.
+the design notes gives their figures, misses included.
 
