@@ -72,10 +72,10 @@ the three attempts of section 2.3 of the design notes. Every sample of
 every row has its figure. At ss, no DC analysis reached three VTUNE points
 of sample 15 at -40 C in this run (0.7, 0.9 and 1.1 V), and the trim bench
 read them by a slow transient from the settled point at the tester's VTUNE
-(section 2.5 of the design notes). The sample's range is 0.34 %. The drawn cells' own configurations
-pass in the same CI run: cp_core's mirror ratio is at most 0.39 % against
-2 %, and trim_dac's step error at most 0.090 step against 0.25 over 30
-samples at every corner.
+(section 2.5 of the design notes). The sample's range is 0.34 %. The
+drawn cells' own configurations pass in the same CI run: cp_core's mirror
+ratio is at most 0.39 % against 2 %, and trim_dac's step error at most
+0.090 step against 0.25 over 30 samples at every corner.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
