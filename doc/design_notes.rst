@@ -562,10 +562,10 @@ the fix.
   checked with the gate filters at every point. A point that no way
   reaches is printed as such, and the sample's range figure is not given.
 - That left sample 15 without a range figure, so the question was settled
-  by a transient (sample 15 replayed by hand with the header and netlist
-  of the signoff run, whose reads it repeats to the last digit). From the
-  DC point at VTUNE 1.5 V and code 17, VTUNE was ramped to 0.6 V over
-  2 ms, held for 0.8 ms, ramped back over 2 ms and held for 1 ms. Every
+  by a transient (sample 15 replayed outside signoff with the header and
+  netlist of the signoff run, whose reads it repeats to the last digit).
+  From the DC point at VTUNE 1.5 V and code 17, VTUNE was ramped to 0.6 V
+  over 2 ms, held for 0.8 ms, ramped back over 2 ms and held for 1 ms. Every
   node moved smoothly both ways, por stayed at its source and the net
   current went from -0.84 uA through +0.26 uA at 0.92 V to +1.00 uA and
   back, with no step and no difference between the two directions beyond
