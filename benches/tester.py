@@ -123,6 +123,7 @@ class Session:
         self.vtune = TESTER_VTUNE
         self.anchored = None
         self.loaded = False
+        self.guesses = []
         self.log = open(self.workdir / "tester.log", "w")
         self.started = time.monotonic()
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir,
@@ -186,7 +187,7 @@ class Session:
 
     def solution(self):
         """Node voltages at the last point of the last analysis."""
-        self.run("unlet last")
+        self.run("unlet picked")
         self.run("write anchor.raw")
         names, point = last_point(self.workdir / "anchor.raw")
         return [(name, value) for name, value in zip(names, point) if name.startswith("v(")]
@@ -230,7 +231,7 @@ class Session:
         for offset in START_OFFSETS:
             result = self.sweep(TESTER_TEMP + offset, 1)
             if result is None:
-                net_ua = 1e6 * self.last_value("i(vsense)")
+                net_ua = 1e6 * self.point_value("i(vsense)")
                 self.anchor()
                 return net_ua
             failure = result
@@ -253,7 +254,7 @@ class Session:
         for count in counts:
             result = self.sweep(self.temp - direction * FINE_STEP * count, count)
             if result is None:
-                return 1e6 * self.last_value("i(vsense)")
+                return 1e6 * self.point_value("i(vsense)")
             failure = result
         raise failure
 
@@ -266,7 +267,7 @@ class Session:
         self.set_vtune(vtune)
         kept_ua = self.net_ua_kept()
         if kept_ua is not None:
-            return kept_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)")
+            return kept_ua, 1e3 * self.point_value("v(xdut.dummy) - v(cpout)")
         return self.net_ua_stepped(vtune)
 
     def net_ua_stepped(self, vtune):
@@ -302,16 +303,14 @@ class Session:
     def stepped_result(self, vtune, stop):
         """Checked net current and offset at the end of a transient read."""
         command = f"transient read at VTUNE {vtune}"
-        reached = self.last_value("v(held)")
+        reached = self.point_value("v(held)")
         if abs(reached - vtune) > 1e-6:
             raise SimulationError(f"{command}: VTUNE ended at {reached} V")
-        for node, reference in SETTLED:
-            for where, across in (("first", self.first_value(f"v({node}) - v({reference})")),
-                                  ("last", self.last_value(f"v({node}) - v({reference})"))):
-                if abs(across) > SETTLED_V:
-                    raise SimulationError(f"{command}: {node} sits {1e6 * across:.1f} uV "
-                                          f"from {reference} at the {where} point")
-        net_ua = 1e6 * self.last_value("i(vsense)")
+        for where in ("first", "last"):
+            unsettled = self.unsettled(where)
+            if unsettled:
+                raise SimulationError(f"{command}: {unsettled} at the {where} point")
+        net_ua = 1e6 * self.point_value("i(vsense)")
         # spread over the last millisecond, padded with the last value
         self.run(f"let late = time ge {stop - LATE_S}")
         self.run(f"let late = 1e6 * (late * i(vsense) + (1 - late) * {net_ua * 1e-6:.12e})")
@@ -319,7 +318,7 @@ class Session:
         if drift_ua > DRIFT_UA:
             raise SimulationError(f"{command}: current moved {drift_ua:.4f} uA "
                                   f"over the last {1e3 * LATE_S:g} ms")
-        return net_ua, 1e3 * self.last_value("v(xdut.dummy) - v(cpout)")
+        return net_ua, 1e3 * self.point_value("v(xdut.dummy) - v(cpout)")
 
     def net_ua_kept(self):
         """Net current from the solution kept at this condition, or None."""
@@ -327,7 +326,7 @@ class Session:
             return None
         if self.sweep(self.temp + START_OFFSETS[0], 1) is not None:
             return None
-        return 1e6 * self.last_value("i(vsense)")
+        return 1e6 * self.point_value("i(vsense)")
 
     def sweep(self, first, steps):
         """Sweep temperature from first to the point in equal steps."""
@@ -342,24 +341,25 @@ class Session:
             return error
         if self.value("length(i(vsense))") != points:
             return SimulationError(f"'{command}': not {points} points")
-        for node, reference in SETTLED:
-            across = self.last_value(f"v({node}) - v({reference})")
-            if abs(across) > SETTLED_V:
-                return SimulationError(f"'{command}': false point, {node} sits "
-                                       f"{1e6 * across:.1f} uV from {reference}")
+        unsettled = self.unsettled("last")
+        if unsettled:
+            return SimulationError(f"'{command}': false point, {unsettled}")
         return None
 
-    def first_value(self, expression):
-        """Value of expression at the first point of the analysis."""
-        self.run(f"let first = {expression}")
-        self.run("let first = first[0]")
-        return self.value("first")
+    def unsettled(self, where):
+        """Which gate filter or power-on delay is not settled, or None."""
+        for node, reference in SETTLED:
+            across = self.point_value(f"v({node}) - v({reference})", where)
+            if abs(across) > SETTLED_V:
+                return f"{node} sits {1e6 * across:.1f} uV from {reference}"
+        return None
 
-    def last_value(self, expression):
-        """Value of expression at the last point of the sweep."""
-        self.run(f"let last = {expression}")
-        self.run("let last = last[length(last)-1]")
-        return self.value("last")
+    def point_value(self, expression, where="last"):
+        """Value of expression at the first or last point of the analysis."""
+        index = "0" if where == "first" else "length(picked)-1"
+        self.run(f"let picked = {expression}")
+        self.run(f"let picked = picked[{index}]")
+        return self.value("picked")
 
     def vtune_sweep(self, points):
         """Net current and buffer offset over VTUNE at the present code.
