@@ -53,6 +53,8 @@ build/gds/%.gds: layout/%.py
 # ============================================================================
 # Each block's shortest bench: noise (pfd), range (cp_core, trim_dac),
 # stability (replica_buffer), startup (bias_gen). No mismatch samples.
+# The gain bench also runs where the on-time is shortest (fast, 3.6 V,
+# -40 C), because the dead-zone rows lose margin as the pulse shortens.
 CROSSINGS := benches/crossings/crossings.toml
 SHORTEST  := noise range stability startup
 JOBS      ?= 4
@@ -63,6 +65,7 @@ crossings: layout
 	signoff sim $(CONFIG) $(SHORTEST) --corner ss_3v0_m40c --at vdd=3.6 --at temp=85 --samples 0 -j $(JOBS) --out build/crossings/ss_3v6_85c
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ss_3v0_m40c_bcs --samples 0 -j $(JOBS) --out build/crossings/ss_bcs
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_3v6_85c_wcs --samples 0 -j $(JOBS) --out build/crossings/ff_wcs
+	signoff sim $(CONFIG) gain --corner ff_3v6_85c --at temp=-40 --samples 0 --out build/crossings/ff_3v6_m40c_gain
 
 # The trim bench also reads each sample's net current over VTUNE after its
 # trim, so these runs give the range of every sample as well. cp_core and

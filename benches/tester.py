@@ -2,6 +2,7 @@
 # tester.py : production tester on one ngspice session
 # ============================================================================
 
+import contextlib
 import math
 import os
 import pathlib
@@ -49,6 +50,13 @@ WAIT_S     = 10e-3
 MAX_STEP_S = 50e-6
 LATE_S     = 1e-3
 DRIFT_UA   = 0.01
+
+# Second way over the whole range: the source ramps from the tester's VTUNE
+# to each end at RAMP_V_S, and the current is read as it passes each point.
+# At 200 V/s the DOWN gate filter lagged its raw gate by 29 uV at 0.6 V,
+# about 0.1 uA of net current, so the ramp is twenty times slower.
+RAMP_V_S    = 10.0
+RAMP_STEP_S = 0.5e-3
 
 # A singular matrix on the way to an operating point is only a warning;
 # ngspice says "error" or "aborted" when the analysis really fails.
@@ -263,42 +271,74 @@ class Session:
 
         The DC point starts from the solution kept at the condition. Where
         it fails, or ends false, the point is read by a transient from the
-        tester's VTUNE, as the tester reads it."""
+        tester's VTUNE, as the tester reads it. Returns the net current,
+        the offset and the way it was read ("point" or "transient")."""
         self.set_vtune(vtune)
         kept_ua = self.net_ua_kept()
         if kept_ua is not None:
-            return kept_ua, 1e3 * self.point_value("v(xdut.dummy) - v(cpout)")
-        return self.net_ua_stepped(vtune)
+            return kept_ua, 1e3 * self.point_value("v(xdut.dummy) - v(cpout)"), "point"
+        return (*self.net_ua_stepped(vtune), "transient")
 
     def net_ua_stepped(self, vtune):
         """Net current and buffer offset at vtune by a slow transient.
 
-        The transient starts from the DC point at the tester's VTUNE, which
-        every sample reaches, moves the source to vtune and waits. Every
-        node of the macro starts at that solution by .ic: a transient's own
-        operating point at the corner ended with pgate 3.1 mV off its raw
-        gate, and the next DC point started from there. The gate filters
-        and the power-on delay must be settled at the first and last
-        points, and the current may not drift over the last millisecond.
-        At ss_3v0_m40c sample 15 every DC start at VTUNE 0.7 V and -40 C
-        failed or ended with por discharged, while a 6 ms transient ramp
-        through that range moved every node smoothly."""
+        The transient starts from the settled point at the tester's VTUNE
+        (see from_tester_point), moves the source to vtune and waits. The
+        gate filters and the power-on delay must be settled at the first
+        and last points, and the current may not drift over the last
+        millisecond. At ss_3v0_m40c sample 15 every DC start at VTUNE
+        0.7 V and -40 C failed or ended with por discharged, while a 6 ms
+        transient ramp through that range moved every node smoothly."""
+        stop = RAMP_S + WAIT_S
+        with self.from_tester_point():
+            self.run(f"alter @vstep[pwl] = [ 0 0 {RAMP_S} {vtune - TESTER_VTUNE:.6f} ]")
+            self.run(f"tran {MAX_STEP_S / 5} {stop} 0 {MAX_STEP_S}")
+            return self.stepped_result(vtune, stop)
+
+    def vtune_ramp(self, points):
+        """Net current over VTUNE read along slow ramps of the source.
+
+        Two ramps start from the settled point at the tester's VTUNE and
+        move the source at RAMP_V_S to the lowest and to the highest point,
+        as the tester's source moves, carrying the gate filters and the
+        power-on delay along. Each must end with them settled. Returns the
+        net current by VTUNE, read as the ramp passes each point."""
+        results = {}
+        with self.from_tester_point():
+            for end in (min(points), max(points)):
+                duration = abs(end - TESTER_VTUNE) / RAMP_V_S
+                self.run(f"alter @vstep[pwl] = [ 0 0 {duration:.6g} {end - TESTER_VTUNE:.6f} ]")
+                self.run(f"tran {RAMP_STEP_S / 5} {duration:.6g} 0 {RAMP_STEP_S}")
+                unsettled = self.unsettled("last")
+                if unsettled:
+                    raise SimulationError(f"ramp to VTUNE {end} V: {unsettled} at the end")
+                self.run("wrdata ramp.txt v(held) i(vsense)")
+                tune, net = ramp_columns(self.workdir / "ramp.txt")
+                for vtune in points:
+                    if min(end, TESTER_VTUNE) <= vtune <= max(end, TESTER_VTUNE):
+                        results[round(vtune, 3)] = 1e6 * interpolate(tune, net, vtune)
+        return results
+
+    @contextlib.contextmanager
+    def from_tester_point(self):
+        """Start a transient from the settled point at the tester's VTUNE.
+
+        Every node of the macro starts at that DC solution by .ic: a
+        transient's own operating point at the corner ended with pgate
+        3.1 mV off its raw gate, and the next DC point started from there.
+        The kept solution is restored afterwards."""
         self.set_vtune(TESTER_VTUNE)
         self.net_ua()
         start = [f".ic {name}={value:.10g}" for name, value in self.solution()
                  if (name.startswith("v(xdut.") or name == "v(iref)") and "#" not in name]
         kept, anchored = self.guesses, self.anchored
         self.reload(start)
-        stop = RAMP_S + WAIT_S
-        self.run(f"alter @vstep[pwl] = [ 0 0 {RAMP_S} {vtune - TESTER_VTUNE:.6f} ]")
         self.run(f"option temp={self.temp}")
         try:
-            self.run(f"tran {MAX_STEP_S / 5} {stop} 0 {MAX_STEP_S}")
-            result = self.stepped_result(vtune, stop)
+            yield
         finally:
             self.reload(kept)
             self.anchored = anchored
-        return result
 
     def stepped_result(self, vtune, stop):
         """Checked net current and offset at the end of a transient read."""
@@ -369,9 +409,10 @@ class Session:
         A cold start there failed for a sample at -40 C. A point that the
         sweep does not reach, or reaches false, is read on its own, by a DC
         point from the kept solution or else by a slow transient (see
-        net_ua_stepped). Returns (vtune, net_ua, offset_mv) by VTUNE, the
-        offset being dummy against cpout, or (vtune, None, reason) for a
-        point that no way reached."""
+        net_ua_stepped). Returns (vtune, net_ua, offset_mv, way) by VTUNE,
+        the offset being dummy against cpout and the way "sweep", "point"
+        or "transient", or (vtune, None, reason, None) for a point that no
+        way reached."""
         self.set_vtune(TESTER_VTUNE)
         self.net_ua()
         step = points[1] - points[0]
@@ -395,14 +436,13 @@ class Session:
             for index in range(int(self.value("length(net)"))):
                 if self.value(f"worst[{index}]") <= SETTLED_V:
                     vtune = round(self.value(f"tune[{index}]"), 3)
-                    results[vtune] = (vtune, self.value(f"net[{index}]"), self.value(f"offset[{index}]"))
+                    results[vtune] = (vtune, self.value(f"net[{index}]"),
+                                      self.value(f"offset[{index}]"), "sweep")
         for vtune in sorted(set(round(vtune, 3) for vtune in points) - set(results)):
             try:
-                net_ua, offset_mv = self.net_ua_at(vtune)
+                results[vtune] = (vtune, *self.net_ua_at(vtune))
             except SimulationError as error:
-                results[vtune] = (vtune, None, str(error))
-                continue
-            results[vtune] = (vtune, net_ua, offset_mv)
+                results[vtune] = (vtune, None, str(error), None)
         self.set_vtune(TESTER_VTUNE)
         return [results[round(vtune, 3)] for vtune in points]
 
@@ -413,6 +453,38 @@ class Session:
             pass
         self.process.wait(timeout=60)
         self.log.close()
+
+
+def ramp_columns(path):
+    """VTUNE and net current columns of a wrdata file of v(held), i(vsense)."""
+    if not path.is_file():
+        raise SimulationError(f"{path.name} is missing")
+    tune, net = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            time_tune, value_tune, time_net, value_net = (float(field) for field in fields)
+        except ValueError:
+            raise SimulationError(f"{path.name} line {number}: not four numbers: {line!r}") from None
+        if time_tune != time_net:
+            raise SimulationError(f"{path.name} line {number}: columns at different times")
+        tune.append(value_tune)
+        net.append(value_net)
+    if len(tune) < 2:
+        raise SimulationError(f"{path.name}: fewer than two points")
+    return tune, net
+
+
+def interpolate(tune, net, vtune):
+    """Net current where the ramp passes vtune, linear between points."""
+    for index in range(len(tune) - 1):
+        low, high = sorted((tune[index], tune[index + 1]))
+        if low <= vtune <= high:
+            if high == low:
+                return net[index]
+            share = (vtune - tune[index]) / (tune[index + 1] - tune[index])
+            return net[index] + share * (net[index + 1] - net[index])
+    raise SimulationError(f"the ramp never passes VTUNE {vtune} V")
 
 
 def last_point(path):

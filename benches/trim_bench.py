@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from pilotpump import trim                      # noqa: E402
-from tester import ICP_UA, TESTER_TEMP, TESTER_VDD, Session, Tester  # noqa: E402
+from tester import ICP_UA, TESTER_TEMP, TESTER_VDD, Session, SimulationError, Tester  # noqa: E402
 
 RANGE_VTUNE  = [round(0.6 + 0.1 * step, 3) for step in range(19)]
 OFFSET_VTUNE = (0.6, 1.5, 2.4)
@@ -45,6 +45,15 @@ def codes_at_corner(session, code):
         worst_steps = max(worst_steps, abs(departure))
     print(f"dac_departure_steps = {worst_steps:.3f}")
     return reads
+
+
+def vtune_ramp(session):
+    """Net current over VTUNE along the tester's ramps, or None."""
+    try:
+        return session.vtune_ramp(RANGE_VTUNE)
+    except SimulationError as error:
+        print(f"# no ramp_difference_ua: {error}")
+        return None
 
 
 def reach_difference(session, points):
@@ -102,23 +111,33 @@ def main():
     # trimmed die over VTUNE, in test mode
     session.set_code(code)
     sweep = session.vtune_sweep(RANGE_VTUNE)
-    unreached = [vtune for vtune, net_ua, _ in sweep if net_ua is None]
-    for vtune, net_ua, offset_mv in sweep:
+    ramp = vtune_ramp(session)
+    unreached = [vtune for vtune, net_ua, _, _ in sweep if net_ua is None]
+    for vtune, net_ua, offset_mv, way in sweep:
+        ramp_text = "no ramp" if ramp is None else f"ramp {ramp[vtune]:+.3f} uA"
         if net_ua is None:
-            print(f"# vtune {vtune:.2f} V  no operating point reached: {offset_mv}")
+            print(f"# vtune {vtune:.2f} V  no operating point reached: {offset_mv}  {ramp_text}")
         else:
-            print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA  buffer offset {offset_mv:+.3f} mV")
+            print(f"# vtune {vtune:.2f} V  net {net_ua:+.3f} uA ({way})  {ramp_text}  "
+                  f"buffer offset {offset_mv:+.3f} mV")
     # A figure over points that were not all reached is not given.
     if unreached:
         print(f"# no net_max_pct: VTUNE {', '.join(f'{vtune:.2f}' for vtune in unreached)} V not reached")
     else:
-        worst_ua = max(abs(net_ua) for _, net_ua, _ in sweep)
+        worst_ua = max(abs(net_ua) for _, net_ua, _, _ in sweep)
         print(f"net_max_ua = {worst_ua:.4f}")
         print(f"net_max_pct = {percent(worst_ua):.4f}")
     if set(unreached) & set(OFFSET_VTUNE):
         print("# no offset_mv: a VTUNE of the offset row was not reached")
     else:
-        print(f"offset_mv = {max(abs(offset_mv) for vtune, _, offset_mv in sweep if vtune in OFFSET_VTUNE):.4f}")
+        print(f"offset_mv = {max(abs(offset_mv) for vtune, _, offset_mv, _ in sweep if vtune in OFFSET_VTUNE):.4f}")
+
+    # ramp against DC where a DC analysis reached the point
+    both = [(vtune, net_ua) for vtune, net_ua, _, way in sweep if way in ("sweep", "point")]
+    if ramp is not None and both:
+        print(f"ramp_difference_ua = {max(abs(net_ua - ramp[vtune]) for vtune, net_ua in both):.5f}")
+    elif ramp is not None:
+        print("# no ramp_difference_ua: no VTUNE point was reached by a DC analysis")
 
     # second way to every point read
     if mode == "trim":

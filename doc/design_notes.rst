@@ -26,8 +26,10 @@ and bias_gen runs the DOWN filter from it to ``ngate``.
 The cascode gates ``pcas`` and ``ncas`` are set by one diode each inside
 cp_core, fed with 12.5 uA from bias_gen. Each diode is sized so that its
 extra overdrive over the cascode leaves the sources 0.25 to 0.3 V, just above
-their saturation voltage, at every corner. Keeping the diodes beside the
-cascodes lets them track process and temperature.
+their saturation voltage, at every corner. That range was read on the
+schematic of the first cut, before the layout, and the sign-off runs of the
+present design do not print it. Keeping the diodes beside the cascodes lets
+them track process and temperature.
 
 1.3 Trim DAC cascode pin
 ------------------------
@@ -56,19 +58,21 @@ n-well tied to vdda. With the body on vss, its capacitance to substrate moved
 
 A switch across each filter resistor is held on at power-up. It is released
 97 us (typical) after a supply-ready detector, two PMOS diodes in series
-against a 75 % sink, finds the supply above 2.27 to 2.68 V. The delay comes
-from a 12.8 Mohm rhigh resistor into 7.6 pF of cmim, followed by a stacked
-inverter of long devices.
+against a 75 % sink, finds the supply above 2.27 to 2.68 V. The delay
+comes from a 12.8 Mohm rhigh resistor into 7.6 pF of cmim, followed by an
+inverter of single long devices (1/20 um). The threshold range was read on the
+schematic of the first cut, and the sign-off runs of the present design do
+not print it.
 
 1.6 On-time and width difference
 --------------------------------
 
 The on-time at zero phase error runs longer than the architecture's window
 of 250 to 450 ps at slow process and 85 C, so that the dead-zone rows hold
-at the fast corner (sections 2.4 and 2.6). The noise bench (signoff sim of
-the final pfd of section 2.6, schematic, 22 December 2026) gives the
-figures in the table below, with S_i at the worst VTUNE, 0.6 V, at every
-corner.
+at the fast corner (sections 2.4 and 2.6). The noise bench of the
+clean-clone CI run of commit f8249cb (23 December 2026), with cp_core and
+trim_dac simulated from their extraction, gives the figures in the table
+below, with S_i at the worst VTUNE, 0.6 V, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,40 +84,43 @@ corner.
      - S_i at 100 kHz (A^2/Hz)
      - Floor (dBc/Hz)
    * - tt, 3.3 V, 27 C
-     - 399
+     - 398
      - 0.081
-     - -4.9
-     - 1.55e-22
-     - -111.96
+     - -7.27
+     - 1.53e-22
+     - -112.02
    * - ss, 3.0 V, -40 C
-     - 430
-     - 0.088
-     - 0.6
-     - 1.36e-22
-     - -112.19
+     - 429
+     - 0.087
+     - -2.65
+     - 1.35e-22
+     - -112.25
    * - ff, 3.6 V, 85 C
-     - 376
-     - 0.077
-     - -9.6
-     - 1.71e-22
-     - -111.80
-   * - ss, 3.0 V, 85 C
-     - 509
-     - 0.104
-     - 5.8
+     - 375
+     - 0.076
+     - -11.36
      - 1.69e-22
-     - -110.53
+     - -111.85
+   * - ss, 3.0 V, 85 C
+     - 507
+     - 0.103
+     - 0.31
+     - 1.68e-22
+     - -110.58
 
 The noise row holds at the longest on-time, because S_i there stays below
 the 2.16e-22 A^2/Hz that the architecture budgets at d = 0.092.
 
-The width difference is measured at the switch gates, and is within the
-5 ps of the architecture's static-offset budget at tt and at ss, -40 C, but
-not at ff (-9.6 ps) or at ss, 85 C (5.8 ps). The charge that the pulses
-move is what the static offset depends on. The gain bench's zero-error
-intercept is 0.25, -2.67 and -3.16 ps (tt, ss, ff), and the lock bench at
-tt reads a peak phase error of 0.62 ps and a mean of -0.49 ps (signoff sim,
-schematic, 22 December 2026).
+The width difference is measured at the switch gates. It is within the
+5 ps of the architecture's static-offset budget at ss, -40 C and at ss,
+85 C, but not at tt (-7.27 ps) or at ff (-11.36 ps). The charge that the
+pulses move is what the static offset depends on. In the same CI run the
+gain bench's zero-error intercept is -11.07, -13.76 and -16.15 ps (tt, ss,
+ff), and the lock bench reads a peak phase error of 10.99, 13.73 and
+15.38 ps and a mean of -10.86, -13.65 and -15.19 ps, against the 50 ps
+row. On the schematic of the final pfd, before the layout (signoff sim,
+22 December 2026), the intercept was 0.25, -2.67 and -3.16 ps and the lock
+bench at tt read a peak phase error of 0.62 ps and a mean of -0.49 ps.
 
 1.7 Pump core layout
 --------------------
@@ -178,7 +185,7 @@ columns of a multi-finger device run side by side over the whole finger.
      - none
    * - upmid
      - 219
-     - 93
+     - 94
      - 24
    * - dnmid
      - 172
@@ -198,16 +205,12 @@ budget of 1.5 times that load cannot be applied as written. Against the
 24 fF of the mid nodes (36 fF), dntail meets it and uptail does not. Of the
 49 fF on uptail, 25 fF couples to the source columns of the 16-finger
 cascode (``upmid``), 7 fF to its gates (``pcas``) and 12 fF to the switch
-drains. The gain and noise benches of the macro on this extraction, with the
-other blocks as schematics, give the figures below (``signoff sim``, one
-corner a run), with the schematic figures of the signoff run of 22 December
-2026 in parentheses. The dead zone is about halved and the slope is about
-1 % lower. The zero-error intercept moves by 10 to 13 ps and changes sign.
-The peak phase error in lock is 3.2 ps at typical and 5.2 ps at the slow
-corner (9.6 and 6.6 ps on the schematic). Every row of the macro that has a
-bench held in that run at every corner. Transient benches run 40 to 50 %
-longer on the extraction (lock 16 to 17 minutes a corner, gain 9 to 11),
-because every finger is a device of its own.
+drains. The gain and noise benches of the macro on this extraction, with
+trim_dac from its own extraction and the other blocks as schematics, give
+the figures in the table below (clean-clone CI run of commit f8249cb,
+23 December 2026). The lock figures of the same run are given in
+section 1.6. Every row of the macro that has a bench holds in that run at
+every corner, except the buffer offset (section 2.3).
 
 .. list-table::
    :header-rows: 1
@@ -219,28 +222,39 @@ because every finger is a device of its own.
      - Intercept (ps)
      - Noise floor (dBc/Hz)
    * - tt, 3.3 V, 27 C
-     - 79.14 (79.91)
-     - 4.33 (8.10)
-     - 4.21 (6.27)
-     - -1.42 (9.9)
-     - -112.10 (-112.04)
+     - 78.85
+     - 3.93
+     - 2.52
+     - -11.07
+     - -112.02
    * - ss, 3.0 V, -40 C
-     - 79.81 (80.42)
-     - 3.42 (6.84)
-     - 3.22 (5.08)
-     - -2.75 (7.6)
-     -
+     - 79.36
+     - 3.06
+     - 3.33
+     - -13.76
+     - -112.25
    * - ff, 3.6 V, 85 C
-     - 78.84 (79.82)
-     - 4.47 (9.30)
-     - 5.15 (7.09)
-     - -6.17 (6.9)
-     -
+     - 78.53
+     - 6.07
+     - 0.73
+     - -16.15
+     - -111.85
+
+The effect of the extraction alone was measured on the first cut, before
+the pfd changes of section 2.6, with cp_core extracted and every other
+block, trim_dac included, as a schematic (``signoff sim``, one corner a
+run, 22 December 2026). Against the schematic signoff run of that day, the
+dead zone was about halved, the slope was about 1 % lower and the
+zero-error intercept moved by 10 to 13 ps and changed sign at every corner.
+The peak phase error in lock went from 9.6 to 3.2 ps at typical and from
+6.6 to 5.2 ps at the slow corner. Transient benches ran 40 to 50 % longer
+on that extraction (lock 16 to 17 minutes a corner, gain 9 to 11), because
+every finger is a device of its own.
 
 The cell's own configuration, ``signoff/cp_core.toml``, runs DRC, LVS and
 one row on the extraction, mirror_ratio (``benches/cp_core/mirror.sp``). Its
-run gives the worst ratio errors in the table below, each over cpout and
-dummy held at 0.6, 1.5 and 2.4 V.
+run in the CI run of commit f8249cb gives the worst ratio errors in the
+table below, each over cpout and dummy held at 0.6, 1.5 and 2.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -282,13 +296,15 @@ the fix.
 - The DAC cascode bias sat at 0.40 V at slow process, because the PMOS
   cascodes in the vdda well gain about 0.5 V of source-gate voltage from body
   effect. The DAC diode got its own cascode and the bias mirror runs at low
-  overdrive; ``daccas`` is now 0.84 V at slow process.
+  overdrive. On the schematic of the first cut ``daccas`` then read 0.84 V
+  at slow process.
 - The first supply-ready detector tripped at about 1.3 V, on one PMOS
   source-gate voltage. On a 1 ms ramp the bypass released at 1.6 V and the
   net current was still 73 uA off at 2.5 ms.
 - The second detector, a cascoded sink against a 75 % threshold, tripped at
   about 1.75 V, because such sinks keep 75 % of their current down to 0.4 V.
-  Two PMOS diodes in series now set the threshold at 2.27 to 2.68 V.
+  Two PMOS diodes in series now set the threshold, at 2.27 to 2.68 V on
+  the schematic of the first cut.
 - The UP filter resistor's capacitance to substrate pulled ``pgate`` after
   the release (see 1.4). Its body terminal moved to vdda.
 - The Schmitt trigger drew 140 uA of crowbar current. Longer devices cut it
@@ -356,22 +372,22 @@ the fix.
 
   The third is kept. A 32/2 um mirror with a longer ncas diode was also
   tried for headroom, and left the right cascode with 0.14 V across it.
-- On the extracted core, in the CI run of 22 December 2026, the trim bench
-  read the offset after trim at VTUNE 0.6, 1.5 and 2.4 V over 30 samples at
-  every corner. The worst is sample 18 at every corner: 10.17 mV (tt),
-  9.15 mV (ss) and 11.07 mV (ff), at VTUNE 0.6 V, against 10 mV. The spread
-  is 2.9 to 3.3 mV sigma at 0.6 and 1.5 V, where the NMOS pair leads, and
-  1.8 mV at 2.4 V. The extracted cells change the order of the random
-  draws, so these 30 samples are not those of the schematic runs above.
-  Turning mismatch off by groups on sample 18 (mm_ok, scratch copy) gave
-  figures that cannot add up: each of four unrelated groups (steering,
+- On the extracted core, in the CI run of commit a7ca346 on 22 December 2026,
+  the trim bench read the offset after trim at VTUNE 0.6, 1.5 and 2.4 V over
+  30 samples at every corner. The worst is sample 18 at every corner:
+  10.17 mV (tt), 9.15 mV (ss) and 11.07 mV (ff), at VTUNE 0.6 V, against
+  10 mV. The spread is 2.9 to 3.3 mV sigma at 0.6 and 1.5 V, where the NMOS
+  pair leads, and 1.8 mV at 2.4 V. The extracted cells change the order of
+  the random draws, so these 30 samples are not those of the schematic runs
+  above. Turning mismatch off by groups on sample 18 (mm_ok, scratch copy)
+  gave figures that cannot add up: each of four unrelated groups (steering,
   tails, class-AB stacks, bias) alone took the offset from 9.88 mV to under
-  1.4 mV at typical and VTUNE 1.0 V, which points to the switch changing
-  the draws of every later device. After the three attempts above, the row
-  stays open in signoff/pending with this figure. A fourth attempt needs
-  about 2.4 mV sigma, from the top sources as well as the pair and the
-  mirror, while the fast corner keeps its phase margin above 60 degrees
-  (63.07 degrees now).
+  1.4 mV at typical and VTUNE 1.0 V, which points to the switch changing the
+  draws of every later device. After the three attempts above, the row stays
+  open in signoff/pending with this figure. A fourth attempt needs about
+  2.4 mV sigma, from the top sources as well as the pair and the mirror,
+  while the fast corner keeps its phase margin above 60 degrees
+  (63.07 degrees in the CI run of commit f8249cb).
 - The operating point failed in a few of 54 loop cases of the first cut
   without a nodeset on dummy. The replica tail above removed the false
   branch behind those failures. The macro benches still start dummy at
@@ -440,8 +456,9 @@ the fix.
   takes is cleared by the reset within one reference cycle, so it is a
   problem of the simulator only. The lock bench now starts both latches
   cleared with a nodeset on their state nodes and carries no shunt. The run
-  of the lock bench at ss_3v0_m40c after the change (schematic) reads a
-  peak phase error of 7.06 ps, against 6.59 ps with the shunt.
+  of the lock bench at ss_3v0_m40c after the change, on the schematic
+  before the pfd changes of section 2.6 and the layout, read a peak phase
+  error of 7.06 ps, against 6.59 ps with the shunt.
 - A tester read at slow process, 3.0 V and -40 C gave +3.63 uA at code 14
   for mismatch sample 1, between +0.77 uA at code 13 and -3.29 uA at code
   15, 4.9 uA off the DAC law. The DC solution was false, not the circuit.
@@ -513,8 +530,9 @@ the fix.
   default 5 ps step cap, above the architecture's 15 minute limit a run. A
   20 ps cap gives the same peak and mean phase error within 0.01 ps and
   takes about 10 minutes.
-- On the extracted core the gain bench took 24.6 CPU minutes at typical,
-  and the lock bench at typical passed its 30 minute time-out. A 100 ns
+- On the extracted core, before trim_dac's cascodes were redrawn, the
+  gain bench took 24.6 CPU minutes at typical, and the lock bench at
+  typical passed its 30 minute time-out. A 100 ns
   run of the lock bench spent 117 of its 145 s loading devices, over 8179
   time points, half of them at the 20 ps cap between the clock edges. The
   gain bench now caps its step at 10 ps. On the extraction at typical, the
@@ -529,8 +547,8 @@ the fix.
   Over the whole 1.5 us at typical the peak and mean phase error in lock
   read 10.99 and -10.86 ps, against 11.68 and -11.56 ps at reltol 1e-4
   with a 20 ps cap (a plain ngspice run of 36 minutes), a difference of
-  0.7 ps against the 50 ps row. The whole lock run takes 13 to 14 minutes
-  at each corner.
+  0.7 ps against the 50 ps row. The whole lock run takes 13 to 15 minutes
+  at each corner in the CI run of commit f8249cb.
 - On the extracted core every read of the tester took 6 to 11 s of gmin
   stepping from a cold start, and at ss_3v0_m40c sample 2 a VTUNE sweep at
   -40 C found no operating point from a cold start at all. The tester now
@@ -592,6 +610,22 @@ the fix.
   0.9 V, which no DC analysis reached, the transient reads +0.553 and
   +0.141 uA, on the trend. The sample's largest net current after trim
   over VTUNE 0.6 to 2.4 V is 1.353 uA (0.34 %), at 2.4 V.
+- The range is also read the way the tester's source moves. After the DC
+  sweep, two ramps of the VTUNE source start from the settled point at the
+  tester's VTUNE, with every node set there by .ic, and run to 0.6 V and
+  to 2.4 V. The net current is read as each ramp passes each point, and
+  the filters and the power-on delay must be settled at the end of each
+  ramp. At 200 V/s the DOWN gate filter lagged its raw gate by 29 uV at
+  0.6 V, about 0.1 uA, so the ramps run at 10 V/s. The trim bench prints
+  both ways at every point, and the project row range_ramp holds their
+  largest difference, over the points that a DC analysis reached, within
+  0.05 uA. On sample 15 (the replay above) the ramp reads 8 to 11 nA
+  above the DC points below 1.5 V and at most 4 nA away above it, and
+  within 1 nA of the transient reads at 0.7, 0.9 and 1.1 V. In the second
+  mismatch draw of 30 samples at ss_3v0_m40c (signoff sim with
+  ``--seed 2``, 23 December 2026) the difference is 0.009 to 0.021 uA,
+  largest on the ramp down, and every sample has both ways at every point.
+  The two ramps add about 10 s to a trim run.
 - The buffer offset bench opened a session of its own for each of its 90
   samples. The trim bench now reads the offset, with the net current over
   VTUNE, on the trimmed die in its own session, and the offset bench is
@@ -785,12 +819,13 @@ the reset copies and widened the spread (383 ps at ff, 526 ps at slow-hot).
 A reset driver of twice the width put more capacitance on the delay node
 and gave 452 and 586 ps, a ratio of 1.30 against 1.36. Scaled back to
 380 ps at ff with a shorter resistor, that is still about 508 ps at
-slow-hot, so neither was kept. A floor of -111 dBc/Hz at slow-hot needs
-t_on under about 455 ps there with the present S_i. With 380 ps or more at
-ff for the dead-zone rows, that needs transistor stages of about half their
-present delay, or a delay that lengthens with supply, such as a capacitor
-charged from a bias current. The pfd has no bias pin, so the slow-hot aim
-is not met.
+slow-hot, so neither was kept. With the S_i of the schematic runs of
+22 December 2026, a floor of -111 dBc/Hz at slow-hot needs t_on under about
+455 ps there. With 380 ps or more at ff for the dead-zone rows, that needs
+transistor stages of about half the delays in the table above, or a delay
+that lengthens with supply, such as a capacitor charged from a bias
+current. The pfd has no bias pin, so the slow-hot aim is not met
+(-110.58 dBc/Hz in the CI run of commit f8249cb).
 
 The kept fix changes the pfd only. The UP output driver is 7/15 um (was
 5.1/11.1 um), so that the output switch conducts before the dummy turns
@@ -827,23 +862,27 @@ for the final pfd.
      - 7.35, 6.03
      - -110.53
 
-The final gain slope is 79.52, 80.09 and 79.25 nA/ps (tt, ss, ff) and the
-zero-error intercept 0.25, -2.67 and -3.16 ps. With 20 fF added from
-uptail and from dntail to vss in a scratch copy of cp_core, the gain bench
-at ff reads 8.15 % and 6.14 % (the kept drivers with the 3.5 um resistor
-read 8.25 and 6.14 %).
+In the same runs the final pfd gave a gain slope of 79.52, 80.09 and
+79.25 nA/ps (tt, ss, ff) and a zero-error intercept of 0.25, -2.67 and
+-3.16 ps. With 20 fF added from uptail and from dntail to vss in a scratch
+copy of cp_core, the gain bench at ff read 8.15 % and 6.14 % (the kept
+drivers with the 3.5 um resistor read 8.25 and 6.14 %). The figures of the
+final pfd on the extracted core are those of sections 1.6 and 1.7.
 
-The noise of the slow-hot floor was also attacked at its sources. The
-device shares of the noise bench at ss, 3.0 V, 85 C and VTUNE 0.6 V put
-the ncas diode of cp_core first (7.7 %), and the devices that feed it in
-bias_gen (xncassrc, xhelpsink, xhelpdiode) at 2.5 % each, because the DOWN
-source is close to the edge of saturation there and the cascode gate noise
-reaches the output. A diode of 10/8 um in place of 2.5/2 um, in a scratch
-copy with the final pfd and trim_dac extracted, brought its share to
-2.8 % and the floor to -110.66 dBc/Hz, still short of -111. It was not
-kept, because the drawn core would have to be redrawn for 0.13 dB. The
-floor holds the -110 dBc/Hz limit with the margin given in the README's
-results, and the -111 dBc/Hz aim stays open.
+The noise of the slow-hot floor was also attacked at its sources. In a run
+of 22 December 2026, before the trim_dac cascodes were redrawn
+(section 2.7), the device shares of the noise bench at ss, 3.0 V, 85 C and
+VTUNE 0.6 V put the ncas diode of cp_core first (7.7 %), and the devices
+that feed it in bias_gen (xncassrc, xhelpsink, xhelpdiode) at 2.5 % each,
+because the DOWN source is close to the edge of saturation there and the
+cascode gate noise reaches the output. In the CI run of commit f8249cb, on
+the extraction, the ncas diode is still first there at 7.90 %, and those
+three devices give 1.71 to 1.78 % each. A diode of 10/8 um in place
+of 2.5/2 um, in a scratch copy with the final pfd and trim_dac extracted,
+brought its share to 2.8 % and the floor to -110.66 dBc/Hz, still short
+of -111. It was not kept, because the drawn core would have to be redrawn
+for 0.13 dB. The floor holds the -110 dBc/Hz limit with the margin given in
+the README's results, and the -111 dBc/Hz aim stays open.
 
 2.7 trim_dac layout
 -------------------
@@ -968,10 +1007,46 @@ rows at 85 C: 0.38 % over VTUNE and -110.58 dBc/Hz, with t_on 474 ps.
 Two figures are close to their limits. The buffer's phase margin is
 60.8 degrees with slow transistors and bcs passives, and 62.3 degrees
 with fast transistors at 3.0 V. Its cause at the first of these was not
-traced. The on-time of 320 ps at
-fast process, 3.6 V and -40 C is the shortest seen, and the dead-zone rows
-are read by the gain bench, which the crossings do not run; the margins at
-the sign-off corners are in the README's results.
+traced.
+
+The on-time of 320 ps at fast process, 3.6 V and -40 C is the shortest
+seen. There the tail overshoot of section 2.4 has the least time to decay,
+so ``make crossings`` also runs the gain bench at that crossing. The table
+below gives its run of 23 December 2026 (``signoff sim`` of the gain bench
+at ff_3v6_85c with ``--at temp=-40``, cp_core and trim_dac from their
+extraction, 9.9 minutes), beside the fast corner of the CI run of commit
+f8249cb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 3.6 V, -40 C
+     - ff, 3.6 V, 85 C
+     - Limit
+   * - Average slope (nA/ps)
+     - 78.16
+     - 78.53
+     - 77.52 to 85.64
+   * - Local slope, reference leading (%)
+     - 1.74
+     - 6.07
+     - at most 10
+   * - Local slope, reference lagging (%)
+     - 1.84
+     - 0.73
+     - at most 10
+   * - Zero-error intercept (ps)
+     - -19.78
+     - -16.15
+     -
+
+Both dead-zone rows hold with wide margins at the cold crossing, so it did
+not become a project row. The shorter pulse did not raise the local
+slope, and the leading row falls from 6.07 to 1.74 %. Why it falls was not
+traced. The average slope is 0.8 % above its lower limit. The
+intercept is 3.6 ps further from zero than at the fast corner, which the
+lock row's 50 ps allows.
 
 3.2 Mismatch
 ------------

@@ -11,9 +11,11 @@ pilotpump design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was shown with a failing case. The table gives the fix that
-the design took and the run that covers it. Every figure below comes from
-the signoff run of ``signoff/pilotpump.toml`` of 22 December 2026 on the
-schematic netlists, the run that fills the README's results.
+the design took and the run that covers it. Unless a row names another
+run, every figure below comes from the signoff run of
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit f8249cb on
+23 December 2026, the run that fills the README's results, with cp_core and
+trim_dac simulated from their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -34,21 +36,23 @@ schematic netlists, the run that fills the README's results.
        each resistor is held on by a supply-ready detector and a 97 us
        delay.
      - noise bench at every corner, with each device's share, t_on, d, S_i
-       and the operating-point VTUNE. The floor is -112.04, -112.24 and
-       -111.89 dBc/Hz (tt, ss, ff) against -110. The eight DOWN source units
-       give 6.1 % each at tt. Startup bench at every corner: 30 to 88 us
-       against 2 ms.
+       and the operating-point VTUNE. The floor is -112.02, -112.25 and
+       -111.85 dBc/Hz (tt, ss, ff) against -110. At tt the largest device
+       shares are the ncas diode of cp_core (4.70 %) and the DOWN filter
+       resistor (4.38 %). On the schematic of the first cut (signoff run of
+       22 December 2026) the eight DOWN source units gave 6.1 % each at
+       tt. Startup bench at every corner: 30.3 to 89.1 us against 2 ms.
    * - R2
      - 20 fC of switching charge, 10 ps of pulse skew and a 2 % code-16 error
        give 64 to 69 ps of static phase offset against the 50 ps lock row.
      - serious
      - Budgets of section 4.5 of the architecture. The pfd drivers align
-       the UP and DOWN on-times at the switch gates within 9.4 ps at tt,
-       5.1 ps at ss and 13.4 ps at ff, above the 5 ps budget (see the design
-       notes, section 1.6).
-     - gain bench, zero-error intercept 9.9, 7.6 and 6.9 ps (tt, ss, ff).
-       Lock bench, mean phase error 9.4, 6.4 and 6.5 ps and peak 9.6, 6.6
-       and 6.7 ps, against 50 ps.
+       the UP and DOWN on-times at the switch gates within 7.27 ps at tt,
+       2.65 ps at ss and 11.36 ps at ff, above the 5 ps budget at tt and ff
+       (see the design notes, section 1.6).
+     - gain bench, zero-error intercept -11.07, -13.76 and -16.15 ps (tt,
+       ss, ff). Lock bench, mean phase error -10.86, -13.65 and -15.19 ps
+       and peak 10.99, 13.73 and 15.38 ps, against 50 ps.
    * - R3
      - With only the filter on cpout, test mode leaves the sources to fight
        and the operating point sits near a rail.
@@ -58,26 +62,26 @@ schematic netlists, the run that fills the README's results.
        filter nodes with .ic. Noise is taken at 0.6, 1.5 and 2.4 V.
      - noise bench prints the held VTUNE, 0.600 to 2.400 V at every corner.
        Startup bench runs at codes 14 and 18, with net currents of +3.2 and
-       -4.8 uA at tt, and gives 52.6 us for both (ss 88.3, ff 30.2).
+       -4.8 uA at tt, and gives 52.9 us for both (ss 89.1, ff 30.3).
    * - R4
      - A 3.8 % threshold-driven pre-trim error trimmed at 27 C returns as
        3.4 uA at -40 C, and the residual reaches 4.9 uA against 4 uA.
      - serious
      - The 8:1 mirrors run from one iref diode, all bias mirrors at 0.43 to
-       0.47 V overdrive with L = 12 um, the pump sources at 240 to 300 um2 a
-       unit.
+       0.47 V overdrive with L = 12 um (read on the first cut's schematic),
+       the pump sources at 240 to 300 um2 a unit.
      - trim bench, 30 mismatch samples at every corner, printing each
        sample's pre-trim error, code and residual. Pre-trim errors span
-       -1.51 to +1.02 %, and the mean less and plus 3 sigma reaches -1.94
-       and +1.46 % at ss. The largest residual is
-       0.32 % at tt, 0.91 % at ss and 0.44 % at ff, against 1 %.
+       -1.41 to +0.42 % over the 90 samples, and the mean less and plus
+       3 sigma reaches -1.73 and +1.19 % at ss. The largest residual is
+       0.35 % at tt, 0.42 % at ss and 0.35 % at ff, against 1 %.
    * - R5
      - The noise budget was set at d = 0.07 while t_on may reach 450 ps.
      - moderate
      - Budget at each corner's own on-time.
      - noise bench prints t_on, d, S_i and the floor together. The longest
-       on-time, 508 ps (d = 0.104) at slow process, 3.0 V and 85 C, gives
-       -110.53 dBc/Hz.
+       on-time, 507 ps (d = 0.103) at slow process, 3.0 V and 85 C, gives
+       -110.58 dBc/Hz.
    * - R6
      - The simulation-time table contradicted its own rate.
      - moderate
@@ -115,8 +119,10 @@ gave three more cases. Each was checked by the shortest run that shows it.
      - serious
      - The stacks were sized at slow process, 3.0 V and 85 C. A first sizing
        left the PMOS cascode at 0.2 V against a 0.33 V saturation voltage
-       there, so the cascodes were widened and the switches enlarged. The
-       sources now sit 0.08 V above their saturation voltage at that point.
+       there, so the cascodes were widened and the switches enlarged. On
+       the schematic of the first cut the sources sat 0.08 V above their
+       saturation voltage at that point, a figure that the sign-off runs do
+       not print.
      - project rows ``vtune_range_slow_hot`` and ``cp_noise_slow_hot`` (slow
        process, 3.0 V, 85 C) in every signoff run: 0.38 % against 3 % and
        -110.58 against -110 dBc/Hz in the CI run, on the extracted core.
@@ -139,7 +145,7 @@ gave three more cases. Each was checked by the shortest run that shows it.
        (10 ms) after every code change.
      - settle bench steps the code from 16 to 26 in a transient at every
        corner; project row ``trim_settle`` holds the settling time to the
-       tester's wait: 4.62, 7.28 and 2.76 ms (tt, ss, ff) against 10 ms.
+       tester's wait: 4.64, 7.30 and 2.77 ms (tt, ss, ff) against 10 ms.
 
 3 Findings on the first cut
 ===========================
@@ -149,7 +155,7 @@ review of the pilotpump plan, section "Review of the updated plan").
 Rows P1 to P7 are repairs that the first cut's own results called for.
 The table below gives each with its fix and the run that covers it. "The
 CI run" is the signoff run of every configuration in the clean-clone CI
-of commit 09d5dc2 on 23 December 2026 named in section 2 of the README,
+of commit f8249cb on 23 December 2026 named in section 2 of the README,
 with cp_core and trim_dac simulated from their extraction.
 
 .. list-table::
@@ -227,17 +233,19 @@ with cp_core and trim_dac simulated from their extraction.
      - The start sat between the two stable states of the phase
        detector's latches. The lock bench starts them cleared by a
        nodeset and carries no shunt.
-     - lock bench at ss_3v0_m40c without the shunt (signoff sim,
-       schematic): 7.06 ps. ``lock`` in the CI run, on the extracted core:
-       10.99, 13.73 and 15.38 ps (tt, ss, ff).
+     - lock bench at ss_3v0_m40c without the shunt (signoff sim on the
+       schematic before the pfd changes of section 2.6 of the design notes,
+       22 December 2026): 7.06 ps. ``lock`` in the CI run, on the extracted
+       core: 10.99, 13.73 and 15.38 ps (tt, ss, ff).
    * - P4
      - Thin margins on the dead-zone rows and the slow-hot floor before
        drawing.
      - moderate
      - Faster UP switch-gate driver, softer DOWN driver and a 2.0 kohm
        reset delay (design notes, section 2.6). The -111 dBc/Hz aim at
-       slow-hot was not reached (-110.53 dBc/Hz on the schematic).
-     - gain bench (signoff sim, schematic): 6.71 and 5.49 % (tt), 5.74
+       slow-hot is not reached (-110.58 dBc/Hz in the CI run).
+     - gain bench on the schematic of the final pfd, before the layout
+       (signoff sim, 22 December 2026): 6.71 and 5.49 % (tt), 5.74
        and 4.70 % (ss), 7.35 and 6.03 % (ff). ``deadzone_lead`` and
        ``deadzone_lag`` in the CI run, on the extracted core: 3.93 and
        2.52 % (tt), 3.06 and 3.33 % (ss), 6.07 and 0.73 % (ff).
@@ -262,8 +270,80 @@ with cp_core and trim_dac simulated from their extraction.
      - A larger bottom mirror and NMOS input pair in the buffer
        (design notes, section 2.3).
      - project row ``buffer_offset``, 30 samples at every corner (signoff
-       sim, schematic): 5.92 mV (tt, 29 samples), 5.87 mV (ss) and
-       6.15 mV (ff). In the CI run, on the extracted core, the offset
-       after trim reads 10.17, 9.15 and 11.07 mV, all sample 18, against
-       10 mV. The row is open in signoff/pending after three attempts
-       (design notes, section 2.3).
+       sim on the schematic, before the layout, 22 December 2026): 5.92 mV
+       (tt, 29 samples), 5.87 mV (ss) and 6.15 mV (ff). In the CI run, on
+       the extracted core, the offset after trim reads 10.17, 9.15 and
+       11.07 mV, all sample 18, against 10 mV. The row is open in
+       signoff/pending after three attempts (design notes, section 2.3).
+
+4 Findings on the drawn core
+============================
+
+Findings V1 to V4 are those of the review of the drawn core (Design review
+of the pilotpump plan, section "Review of the drawn core"). Row W1 is a
+repair of the documents that the same review asked for. The table below
+gives each with its fix and the run that covers it, and "the CI run" is
+that of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - V1
+     - At ss_3v0_m40c about one mismatch sample in 30 has VTUNE points at
+       0.7 to 0.9 V where the DC analysis ends with por 2.80 V below its
+       resistor's other end, so the sample had no range figure.
+     - serious
+     - A point that no DC analysis reaches is read by a slow transient
+       from the settled point at the tester's VTUNE. After the DC sweep,
+       two ramps of the VTUNE source at 10 V/s from that point read the
+       whole range a second way (design notes, section 2.5).
+     - ``vtune_range_samples`` in the CI run: every one of 30 samples
+       read, at most 0.54 %. Project row ``range_ramp`` holds the two ways
+       within 0.05 uA for 30 samples at every corner in every signoff run.
+       In the second mismatch draw of 30 samples at ss_3v0_m40c with the
+       ramp (signoff sim, 23 December 2026) it reads 0.009 to 0.021 uA,
+       and on sample 15 of the CI draw 0.012 uA.
+   * - V2
+     - The spur cross-check cannot be judged where the lock run does not
+       resolve the fundamental, near -100 dBc.
+     - moderate
+     - The lock bench is to give the spur from the pump current and from
+       the VTUNE ripple, and the comparison passes within 2 dB or with
+       both at or below -100 dBc.
+     - pending: the model and its bench are not built yet
+       (``model_bench`` in signoff/pending).
+   * - V3
+     - The static phase offset checks the model's edge charges from a
+       second side.
+     - moderate
+     - The model is to give its static phase offset beside the gain
+       bench's intercept and the lock bench's mean phase error.
+     - pending, as V2. In the CI run the intercept reads -11.07, -13.76
+       and -16.15 ps and the lock bench's mean phase error -10.86, -13.65
+       and -15.19 ps (tt, ss, ff).
+   * - V4
+     - The dead-zone rows were unread at fast process, 3.6 V and -40 C,
+       where the on-time is shortest (320 ps).
+     - moderate
+     - ``make crossings`` runs the gain bench at that crossing as well.
+     - gain bench at ff_3v6_85c with ``--at temp=-40`` on the extraction
+       (signoff sim, 23 December 2026, design notes section 3.1): slope
+       78.16 nA/ps, local slopes 1.74 % (leading) and 1.84 % (lagging)
+       against 10 %. No project row was needed.
+   * - W1
+     - Figures in the design notes and the README came from earlier
+       designs without saying so, for example zero-error intercepts of
+       -1.42, -2.75 and -6.17 ps where the present design reads -11.07,
+       -13.76 and -16.15 ps.
+     - minor
+     - Every figure that describes the present design was brought to the
+       CI run of commit f8249cb, and every other one names the design it
+       was measured on.
+     - the CI run of commit f8249cb, read against the design notes, the
+       README and this table.

@@ -30,7 +30,7 @@ def main(waveform, picture):
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
-    upper.set_title("Acquisition from VTUNE 0.6 V, tt_3v3_27c, schematic", fontsize=9)
+    upper.set_title("Acquisition from VTUNE 0.6 V, tt_3v3_27c, extracted cp_core and trim_dac", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
 

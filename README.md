@@ -36,8 +36,8 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit 09d5dc2 on
-23 December 2026 (``bash .ci/run``, 31 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit f8249cb on
+23 December 2026 (``bash .ci/run``, 33 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
 reports as schematic. Every figure here is from that extracted core.
@@ -75,12 +75,18 @@ read them by a slow transient from the settled point at the tester's VTUNE
 (section 2.5 of the design notes). The sample's range is 0.34 %. The
 drawn cells' own configurations pass in the same CI run: cp_core's mirror
 ratio is at most 0.39 % against 2 %, and trim_dac's step error at most
-0.090 step against 0.25 over 30 samples at every corner.
+0.090 step against 0.25 over 30 samples at every corner. The project row
+range_ramp, which compares the DC reads over VTUNE with slow ramps of the
+VTUNE source (section 3), came after that run. In the second mismatch draw
+of 30 samples at ss (signoff sim with ``--seed 2``, 23 December 2026) it
+reads at most 0.021 uA against 0.05 uA.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
-The plot above is left by ``make demo``: VTUNE and the phase error of the
-acquire bench at tt, on the schematic.
+The plot above shows VTUNE and the phase error of the acquire bench at tt
+in the CI run of section 2, drawn by ``tools/plot_acquire.py`` from the
+waveform that the bench writes. ``make demo`` runs the same bench and
+draws the same plot.
 
 3 Production trim
 -----------------
@@ -106,7 +112,11 @@ constant is 1.97 ms at the slow cold corner. The tester therefore waits
 The trim bench (``benches/trim_bench.py``) runs this procedure on a
 simulated tester for each mismatch sample, then reads the trimmed die at
 the corner: the residual at VTUNE 1.5 V, the net current and the buffer
-offset over VTUNE 0.6 to 2.4 V, and every tester point a second way.
+offset over VTUNE 0.6 to 2.4 V, and every tester point a second way. The
+range over VTUNE is read twice, by DC analysis and along slow ramps of
+the VTUNE source from the settled point at the tester's VTUNE, as the
+tester's source moves, and the project row range_ramp holds the two
+within 0.05 uA.
 
 4 Running it
 ------------
@@ -126,10 +136,11 @@ The tests of the production trim and of the bench measurements::
 stability), and ``make signoff`` runs the whole sign-off.
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
 ``make crossings`` runs each block's shortest bench at the corner
-crossings of the architecture, and ``make mismatch`` runs the trim bench,
-which also reads each trimmed sample's range over VTUNE, at the slow cold
-corner with 200 samples and with a second draw of 30. Neither runs in CI,
-and section 8 gives their results.
+crossings of the architecture, and the gain bench at fast process, 3.6 V
+and -40 C, where the on-time is shortest. ``make mismatch`` runs the trim
+bench, which also reads each trimmed sample's range over VTUNE, at the slow
+cold corner with 200 samples and with a second draw of 30. Neither runs in
+CI, and section 8 gives their results.
 ``make layout`` must run before any sign-off run, because cp_core and
 trim_dac are simulated from their extraction.
 
@@ -156,9 +167,11 @@ extraction. CI runs every configuration under ``signoff/``.
 
 Each bench run is one ngspice thread. The table below gives the run time of
 each bench of ``signoff/pilotpump.toml``, summed over its corners and
-samples, in the CI run of section 2, with eight runs on eight cores. A
-run's time is taken from the times of the files in its folder, from its
-netlist to its log.
+samples, in the clean-clone CI run of commit 09d5dc2 on 23 December 2026,
+with eight runs on eight cores. That run has the netlists and layout of the
+run of section 2 and gave the same results table. A run's time is
+taken from the times of the files in its folder, from its netlist to its
+log.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
@@ -179,13 +192,15 @@ fails after 3 minutes of gmin and source stepping, and three of its points
 take the transient read (section 2 above). A typical trim run takes 0.5 to
 1 minute. The planted fault reruns the range bench at every corner in a
 further 36 s, and trim_dac's own configuration runs its 90 step runs in
-110 s. The whole CI run took 31 minutes on eight cores, 208 minutes of
-CPU.
+110 s. The whole CI run of 09d5dc2 took 31 minutes on eight cores,
+208 minutes of CPU.
 
 The extracted core costs about three times the schematic in a transient.
 With a 20 ps cap, a 100 ns run of the lock bench at tt took 145 s, 107 s
 per 15 reference cycles against 33 s on the schematic, and 117 s of it
-went to loading devices. The lock and acquire benches therefore run with a
+went to loading devices. That run was made on the extraction of
+22 December 2026, before trim_dac's cascodes were redrawn as a few wide
+fingers, which halved its device count. The lock and acquire benches therefore run with a
 relaxed tolerance and the gain bench with a 10 ps cap (section 2.5 of the
 design notes).
 
