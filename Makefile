@@ -6,9 +6,9 @@ CONFIG  := signoff/pilotpump.toml
 CORNER  ?= tt_3v3_27c
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := acquire lock gain trim range startup settle noise supply stability
+BENCHES := acquire lock model gain trim range startup settle noise supply stability
 
-.PHONY: all demo test signoff venv layout crossings mismatch $(BENCHES)
+.PHONY: all demo test signoff venv layout crossings mismatch model-check datasheet $(BENCHES)
 
 all: test
 
@@ -73,6 +73,17 @@ crossings: layout
 mismatch: layout
 	signoff sim $(CONFIG) trim --corner ss_3v0_m40c --samples 200 -j $(JOBS) --out build/mismatch/trim_200
 	signoff sim $(CONFIG) trim --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
+
+# The model bench's transistor curve takes one settling and one measured
+# cycle at each phase error. This run takes three and two, for the record.
+model-check: layout
+	MODEL_CURVE_SETTLE=3 MODEL_CURVE_MEASURED=2 signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_check
+
+# Datasheet plots from the folders of a sign-off run (RUN) and its name (NOTE)
+RUN  ?= build/signoff
+NOTE ?= signoff run
+datasheet: venv
+	$(PYTHON) tools/plot_datasheet.py $(RUN) "$(NOTE)"
 
 # ============================================================================
 # Tests and sign-off

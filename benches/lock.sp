@@ -19,7 +19,7 @@ xfilter  pump   zero  tune  customer_filter
 berror   error  0  v={-1e12*tref*(v(theta)-floor(v(theta)+0.5))}
 
 .control
-save v(error) v(tune) v(cpout)
+save v(error) v(tune) v(cpout) i(vsense)
 let tref = 1/203.90625e6
 let stop = 1.5e-6
 let start = stop-50*tref
@@ -37,5 +37,10 @@ let peak = max(abs(peakhigh), abs(peaklow))
 echo "phase_error_ps = $&peak"
 echo "mean_phase_error_ps = $&mean"
 echo "vtune_v = $&vtune"
+
+* waveform for the spur post step
+set wr_singlescale
+set wr_vecnames
+wrdata lock_spur.txt i(vsense) v(tune)
 .endc
 .end

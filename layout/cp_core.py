@@ -253,6 +253,23 @@ dnswitch.strap([1], y + 3.6, y + 6.4, dnswitch.x1, 22.0)
 dnswitch.strap([3], y + 7.0, y + 9.8, dnswitch.x1, 22.0)
 
 # ============================================================================
+# Charge compensation
+# ============================================================================
+
+# Each device is half its output switch, with drain and source on cpout.
+# Driven from the opposite input, it takes back that switch's channel charge.
+upcomp = Mos("pmosHV", upswitch.x2 + 0.62, 0, 30, 0.45, 3)
+dncomp = Mos("nmosHV", dnswitch.x2 + 0.62, STACK_DOWN, 10, 0.45, 1)
+
+line(upswitch.x2, up_line[0], upcomp.x2, up_line[1])
+upcomp.riser(upcomp.columns[1], upcomp.bar(0, 2, "bottom"), up_line)
+upcomp.strap(range(4), 3.6, 6.4, upswitch.x1)
+
+line(dnswitch.x2, dnb_line[0], dncomp.x2, dnb_line[1])
+dncomp.riser(sum(dncomp.gates[0]) / 2, dncomp.bar(0, 0, "bottom"), dnb_line)
+dncomp.strap([0, 1], STACK_DOWN + 3.6, STACK_DOWN + 6.4, dnswitch.x1)
+
+# ============================================================================
 # Taps
 # ============================================================================
 
@@ -314,8 +331,8 @@ rect("Metal2", -46.5, -25.5, -43.5, STACK_DOWN + 21.6)
 # Wells and implants
 # ============================================================================
 
-rect("NWell", -31.0, -4.5, 31.0, NTAPS[-1] + 2.2)
-rect("pSD", -8.1, -0.4, upswitch.x2 + 0.18, 20.4)
+rect("NWell", -31.0, -4.5, 32.0, NTAPS[-1] + 2.2)
+rect("pSD", -8.1, -0.4, upcomp.x2 + 0.18, 20.4)
 rect("ThickGateOx", -40.0, -95.0, 40.0, NTAPS[-1] + 3.0)
 
 # ============================================================================

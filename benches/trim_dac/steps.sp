@@ -72,6 +72,14 @@ echo "code16_ua = $&center_ua"
 echo "step_gain = $&gain"
 echo "worst_code = $&worst_code"
 echo "step_error = $&worst"
+
+* transfer, one line a code
+let code = 0
+while code < 32
+  let ua = current[code] * 1e6
+  echo "# code $&code current $&ua uA"
+  let code = code + 1
+end
 .endc
 
 .end
