@@ -272,6 +272,29 @@ table below, each over cpout and dummy held at 0.6, 1.5 and 2.4 V.
      - 0.039
      - 0.390
 
+1.8 Charge compensation on cpout
+--------------------------------
+
+Each output switch takes part of its channel charge from cpout when it
+turns on and returns it at the reset. The charge grows with the switch's
+overdrive, so at VTUNE 2.4 V the UP switch dominates and at 0.6 V the DOWN
+switch, and the two no longer cancel. On the extraction at tt the model
+bench of the time read 72 fC of uncancelled edge charge at 2.4 V (pairs
+switched 2 ns apart) against the 50 fC of the architecture's spur budget
+(section 4.5), and a worst spur of -79.9 dBc. cp_core now carries beside
+each steering pair a device of half its output switch's width with drain
+and source on cpout, driven from the opposite input (xupcomp, 30/0.45 um on
+up, xdncomp, 10/0.45 um on dnb). It turns off as the switch turns on and
+gives back the charge that the switch takes. On the schematic at tt
+(signoff sim with ``--schematic``, 23 December 2026) the worst spur moved
+from -76.2 to -82.9 dBc, and to -78.8 dBc with quarter-width devices.
+Scaling the up and dnb drivers by 1.5 for the extra load raised the
+lagging local slope from 3.4 to 7.2 %, so the drivers were kept. In the CI
+run of commit e93baaf the charge with both pairs switching together is at
+most 30 fC (reset at 2.4 V, tt) and the worst spur is -89.2 dBc. The
+leading local slope at ff rose from 6.07 to 8.67 % against 10 %, and the
+worst buffer offset fell from 11.07 to 8.23 mV.
+
 2 Design failures
 =================
 
@@ -944,6 +967,34 @@ the README's results, and the -111 dBc/Hz aim stays open.
   bottom plate of the ``ncas`` capacitor to the ptap1 strip above the DOWN
   array touched, on Metal2, the ``ngate_raw`` line of the upper DOWN row. The
   stack was moved 0.7 um up.
+
+2.9 Error model
+---------------
+
+- Edge charges read with each pair switching alone predicted a code-16
+  spur of -96.1 dBc at tt, while a cycle at the static offset with the
+  filter had a current fundamental of 0.18 uA (-118.6 dBc), and 0.21 uA
+  with cpout held. A pair switching alone makes the buffer take 400 uA at
+  dummy, which does not happen in lock. The model now takes the start and
+  reset charges in 20 ps bins from a cycle at zero error, and the lone
+  reads are printed for diagnosis only.
+- Stepping VTUNE inside one transient coupled the cpout step into the
+  1 ms gate filters and put the model's offset at +53.7 ps against
+  -10.2 ps from the gain bench. Each VTUNE now has a transient of its own
+  from its operating point, and the zero cycle follows three cycles at
+  zero error, clear of the cascode-bias kick of a 2 ns pulse.
+- With the filter started from .ic the transistor curve sat 2.0 to
+  2.2 uA below the model at 500 ps. The pump node climbs by the average
+  current times R2 over the first 30 ns, and about 0.65 pF of the macro's
+  own capacitance on cpout takes up to 10 fC a cycle on the way. With
+  cpout held (schematic, tt) the same points read 41.5 uA against 39.7 uA
+  with the filter. The model bench's curve holds cpout at 1.5 V. The gain
+  bench keeps the filter, so its slope carries this start-up loss.
+- The deck title "average current against phase error" matched the word
+  error in the failure check, and two clock sources whose breakpoints
+  differed by a rounding error stopped a transient with timestep too
+  small. The title is skipped by the check, and both clocks are drawn by
+  one function.
 
 3 Crossings and mismatch
 ========================

@@ -94,7 +94,8 @@ trim_dac simulated from their extraction.
        47 degrees).
      - moderate
      - The model computes the loop from the filter values.
-     - not built yet; listed in signoff/pending under ``model_bench``.
+     - pytest case ``test_loop_figures`` of ``make test`` in the CI run of commit e93baaf (23 December 2026):
+       1.57 MHz, 39.6 degrees, 3.7 dB and 6.73 ohm from the filter values.
 
 2 Findings of the second review
 ===============================
@@ -173,8 +174,12 @@ with cp_core and trim_dac simulated from their extraction.
      - serious
      - Architecture section 4.5 gains the 50 fC doublet line. The model
        takes each edge's charge from block runs.
-     - pending: the model and its bench are not built yet
-       (``model_bench`` and the ``ref_spur`` rows in signoff/pending).
+     - model bench rows ref_spur and ref_spur_stretch in the CI run of commit e93baaf (23 December 2026):
+       worst spur -92.4, -89.2 and -95.1 dBc (tt, ss, ff) against -75,
+       at VTUNE 2.4 V and +3 %. Charge-compensation devices added where the
+       uncancelled charge exceeded 50 fC (design notes, section 1.8).
+       Planted fault ``compensation_gate`` caught by ref_spur. Code-16
+       spur against the lock bench in the goals spur_agreement.
    * - U2
      - Trim bits 20 % heavy pass a bound on each step, yet a die at
        +24 uA keeps 2.4 uA after trim.
@@ -316,17 +321,20 @@ that of section 3.
      - The lock bench is to give the spur from the pump current and from
        the VTUNE ripple, and the comparison passes within 2 dB or with
        both at or below -100 dBc.
-     - pending: the model and its bench are not built yet
-       (``model_bench`` in signoff/pending).
+     - goals spur_agreement in the CI run of commit e93baaf (23 December 2026): model -116.5, -118.7 and
+       -107.5 dBc against the lock bench's -106.2, -100.4 and -105.8 dBc
+       (tt, ss, ff). Both at or below -100 dBc at tt and ss, within 1.8 dB
+       at ff. The lock bench's two ways read -106.2 and -106.9 dBc at tt.
    * - V3
      - The static phase offset checks the model's edge charges from a
        second side.
      - moderate
      - The model is to give its static phase offset beside the gain
        bench's intercept and the lock bench's mean phase error.
-     - pending, as V2. In the CI run the intercept reads -11.07, -13.76
-       and -16.15 ps and the lock bench's mean phase error -10.86, -13.65
-       and -15.19 ps (tt, ss, ff).
+     - goals offset_agreement in the CI run of commit e93baaf (23 December 2026): model -10.79, -10.45 and
+       -9.75 ps, gain intercept -10.17, -9.97 and -8.94 ps, lock mean
+       -8.63, -10.14 and -8.37 ps (tt, ss, ff), worst gap 2.16 ps against
+       3 ps.
    * - V4
      - The dead-zone rows were unread at fast process, 3.6 V and -40 C,
        where the on-time is shortest (320 ps).
@@ -347,3 +355,60 @@ that of section 3.
        was measured on.
      - the CI run of commit f8249cb, read against the design notes, the
        README and this table.
+
+5 Findings on the model and the compensation devices
+=====================================================
+
+The model, its bench and the compensation devices of commit e93baaf were
+read by a reviewer with no part in them, by reading and hand calculation
+only. The table below gives each finding with its fix or the reason for
+none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - M1
+     - The spur goal passes any model figure at or below -100 dBc, so at tt
+       the model (-116.5 dBc) and the lock bench (-106.2 dBc, two ways
+       within 0.7 dB) can differ by 10 dB.
+     - moderate
+     - none yet. The goal follows section 5.3 of the architecture. The
+       10 dB gap at tt is open.
+     - the goals spur_agreement in the CI run of commit e93baaf (23 December 2026).
+   * - M2
+     - The model is compared with a curve taken with cpout held. The gain
+       bench with the filter reads 2.06 uA lower at 500 ps.
+     - moderate
+     - none yet. The gap is the filter's start from .ic (design notes,
+       section 2.9). The gain slope's margin fell to 0.86 nA/ps at tt.
+     - gain_slope in the CI run of commit e93baaf (23 December 2026): 78.38 nA/ps at tt.
+   * - M3
+     - The offset and spur comparisons run at VTUNE 1.5 V only. At 2.4 V
+       the model's static offset is -48.5 ps at code 16.
+     - moderate
+     - none yet. No lock run at VTUNE 2.4 V was made.
+     - not covered.
+   * - M4
+     - The planted fault is caught by 0.1 dB at tt.
+     - moderate
+     - none yet. The faulted figures at ss and ff were not read.
+     - fault compensation_gate caught in the CI run of commit e93baaf (23 December 2026).
+   * - M5
+     - The model bench and its fault rerun take about 110 CPU minutes.
+     - moderate
+     - none yet. The CI run took 104 minutes on eight cores, against the
+       30 minute aim.
+     - README, section 6.
+   * - M6
+     - On-time and width difference are taken at the up/upb and dn/dnb
+       crossings, 37 ps shorter than at the switch gates, so the model's
+       floor is about 0.4 dB optimistic.
+     - minor
+     - none yet. The noise row's own figure is taken at the gates.
+     - cp_noise in the CI run of commit e93baaf (23 December 2026).

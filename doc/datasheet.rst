@@ -1,0 +1,251 @@
+.. ============================================================================
+.. datasheet.rst : pilotpump PFD and charge pump datasheet
+.. ============================================================================
+
+=====================================================
+pilotpump trimmed phase detector and charge pump
+=====================================================
+
+1 Description
+=============
+
+pilotpump is a tri-state phase-frequency detector and a 400 uA cascoded
+current-steering charge pump for the 13.05 GHz local oscillator of a Ku-band
+block up-converter on IHP SG13G2 (sg13_hv devices, 3.0 to 3.6 V, -40 to
+85 C). The UP and DOWN sources never switch off. Each is steered by a switch
+pair either to cpout or to a dummy node, which a unity-gain replica buffer
+holds at the cpout voltage, so the source drains do not move when the pump
+switches. A half-width compensation device on cpout beside each steering
+pair takes back the channel charge of its output switch. A 5-bit DAC on the
+DOWN current is trimmed once in production.
+
+::
+
+    ref, div --> pfd --up/upb/dn/dnb--> cp_core --cpout--> loop filter
+                 ^test                    ^  ^ dummy          |
+                                          |  +--- replica_buffer <--+
+    iref -----> bias_gen --UP reference, filtered gates, cascode currents
+    trim[4:0] -> trim_dac --DOWN reference--> cp_core
+
+2 Pins
+======
+
+The pins of the top level ``pilotpump`` are listed below. Logic pins swing
+from 0 to the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V for the pump, buffer, bias and DAC
+   * - vddd
+     - supply
+     - 3.0 to 3.6 V for the phase detector
+   * - vss
+     - ground
+     - ground and substrate tie
+   * - ref, div
+     - input
+     - 203.90625 MHz reference and VCO divided by 64
+   * - test
+     - input
+     - static, high holds UP and DOWN on together
+   * - trim[4:0]
+     - input
+     - static DOWN code, 0.5 % of Icp a step, code 16 nominal
+   * - iref
+     - input
+     - 50 uA sunk by the macro, Icp is 8 x iref
+   * - cpout
+     - output
+     - pump output, VTUNE 0.6 to 2.4 V
+
+3 Operating conditions
+======================
+
+The macro is specified from 3.0 to 3.6 V on both supplies and from -40 to
+85 C, with iref at 50 uA within 2 %, clocks through 50 ohm with 100 ps
+edges, and the customer's filter of section 7 on cpout.
+
+4 Electrical characteristics
+============================
+
+The table below gives each figure over the three sign-off corners (tt at
+3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives, ff at 3.6 V and
+85 C with bcs passives), from the signoff run of ``signoff/pilotpump.toml``
+in the clean-clone CI run of commit e93baaf on 23 December 2026. cp_core
+and trim_dac are simulated from their extraction, the other blocks from
+their schematic. "Transistors" marks a figure simulated on that netlist,
+"model" one from the error and noise model with parameters from block runs
+at the same corner. Mismatch rows give the worst of 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+   * - Net current after trim at VTUNE 1.5 V (% of Icp)
+     - 0.005
+     - 0.36
+     - 0.46
+     - at most 1
+     - transistors
+   * - Net current after trim over VTUNE 0.6 to 2.4 V (% of Icp)
+     - 0.34
+     - 0.37
+     - 0.38
+     - at most 3
+     - transistors
+   * - Average gain (nA/ps)
+     - 78.38
+     - 78.38
+     - 78.78
+     - 77.52 to 85.64
+     - transistors
+   * - Local slope from 5 to 25 ps, leading (%)
+     - 0.33
+     - 1.99
+     - 8.67
+     - at most 10
+     - transistors
+   * - Local slope from 5 to 25 ps, lagging (%)
+     - 0.46
+     - 0.46
+     - 2.79
+     - at most 10
+     - transistors
+   * - Charge-pump share of the in-band floor (dBc/Hz)
+     - -112.25
+     - -112.02
+     - -111.85
+     - at most -110
+     - transistors (.noise estimate)
+   * - In-band floor, model (dBc/Hz)
+     - -112.54
+     - -112.37
+     - -112.26
+     -
+     - model
+   * - Reference spur at the worst residual (dBc)
+     - -95.1
+     - -92.4
+     - -89.2
+     - at most -75 (stretch -80)
+     - model
+   * - Model against the transistor curve (uA)
+     - 0.29
+     - 0.30
+     - 0.38
+     - at most 2
+     - model and transistors
+   * - Static phase offset, model (ps)
+     - -10.79
+     - -10.79
+     - -9.75
+     -
+     - model
+   * - Peak phase error in lock (ps)
+     - 8.45
+     - 8.65
+     - 10.25
+     - at most 50
+     - transistors
+   * - Buffer phase margin (degrees)
+     - 63.1
+     - 68.6
+     - 69.6
+     - at least 60
+     - transistors
+   * - Buffer offset after trim (mV)
+     - 0.30
+     - 7.92
+     - 8.23
+     - at most 10
+     - transistors
+   * - Supply current at 3.3 V, 27 C (mA)
+     -
+     - 2.60
+     -
+     - at most 4.5
+     - transistors
+   * - Acquisition from VTUNE 0.6 V (us)
+     -
+     - 0.89
+     -
+     - at most 5
+     - transistors
+   * - Start-up from a supply ramp (us)
+     - 30.3
+     - 52.9
+     - 89.1
+     - at most 2000
+     - transistors
+
+The plot below shows the average current against phase error of the model
+and of the transistors (cpout held at 1.5 V), and the dead-zone region.
+
+.. image:: current_phase.png
+
+The spur of the model against the trim residual at each VTUNE is shown
+below. The worst case is VTUNE 2.4 V with 3 % of Icp.
+
+.. image:: spur_residual.png
+
+5 Production trim and the tester's wait
+=======================================
+
+The tester holds cpout at 1.5 V in test mode at 3.3 V and 27 C and reads
+the net current with 1 uA resolution. It reads code 16, predicts the code
+from the nominal 2 uA step, and walks toward zero until the reading changes
+sign, keeping the better bracketing code. A die whose best reading is above
+1 uA is rejected. The tester waits 10 ms after every code change, five time
+constants of the slowest gate filter. The plots below show the net current
+of the 30 mismatch samples before and after trim, the trimmed die over
+VTUNE and the DAC transfer of the samples.
+
+.. image:: trim_samples.png
+
+.. image:: net_vtune.png
+
+.. image:: dac_transfer.png
+
+6 Test mode
+===========
+
+With test high both flip-flops are set and the reset is blocked, so UP and
+DOWN stay on together and cpout carries the net current. The clocks may
+run or stop. Test mode is used for the trim and for the noise estimate.
+
+7 Application loop
+==================
+
+The macro is designed for a 400 uA pump, Kvco of 400 MHz/V, N = 64 and a
+third-order filter (C1 6 pF, R2 5 kohm with C2 60 pF, R3 3 kohm into C3
+5 pF). The model (``pilotpump/model.py``) gives a crossover of 1.57 MHz,
+39.6 degrees of phase margin, 3.7 dB of peaking and 6.73 ohm from pump
+current to varactor voltage at 203.9 MHz (pytest cases of ``make test``).
+
+8 Layout and area
+=================
+
+cp_core (22750 um2) and trim_dac (50998 um2) are drawn from the PDK's PCells
+with common-centroid mirror arrays and dummies. The pictures are in the
+README, section 7.
+
+9 Verification
+==============
+
+Three faults are planted by the sign-off: the DOWN dummy switch's gate on dn
+(range row), the UP compensation device's gate on upb (reference spur row,
+-74.9 dBc at tt against -75) and a mirror drain strap in the layout (LVS of
+cp_core). All three were caught in the CI run of section 4. The crossings
+of the corners are recorded in section 3.1 of the design notes, on the
+design before the compensation devices.

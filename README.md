@@ -36,50 +36,43 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit f8249cb on
-23 December 2026 (``bash .ci/run``, 33 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit e93baaf on
+23 December 2026 (``bash .ci/run``, 104 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
-reports as schematic. Every figure here is from that extracted core.
-Corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives,
-and ff at 3.6 V and 85 C with bcs passives. A row over mismatch samples
-gives the worst of its 30 samples.
+reports as schematic. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and
+-40 C with wcs passives, and ff at 3.6 V and 85 C with bcs passives. A row
+over mismatch samples gives the worst of its 30 samples. The datasheet
+(``doc/datasheet.rst``) gives the same figures with their plots.
 
 | Row                                             | Limit          | tt      | ss      | ff      | Status  |
 |-------------------------------------------------|----------------|---------|---------|---------|---------|
-| trim residual (%)                               | at most 1      | 0.35    | 0.42    | 0.35    | met     |
-| two ways to each tester point (uA)              | at most 0.05   | 0.00007 | 0.00005 | 0.00005 | met     |
+| trim residual (%)                               | at most 1      | 0.36    | 0.46    | 0.41    | met     |
 | net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.37    | 0.34    | 0.38    | met     |
-| the same, each sample after its trim (%)        | at most 3      |         | 0.54    |         | met     |
-| net current over VTUNE at ss, 3.0 V, 85 C (%)   | at most 3      |         | 0.38    |         | met     |
-| average gain (nA/ps)                            | 77.52 to 85.64 | 78.85   | 79.36   | 78.53   | met     |
-| local slope, reference leading (%)              | at most 10     | 3.93    | 3.06    | 6.07    | met     |
-| local slope, reference lagging (%)              | at most 10     | 2.52    | 3.33    | 0.73    | met     |
+| the same, each sample after its trim (%)        | at most 3      |         | 0.58    |         | met     |
+| average gain (nA/ps)                            | 77.52 to 85.64 | 78.38   | 78.74   | 78.78   | met     |
+| local slope, reference leading (%)              | at most 10     | 1.99    | 0.33    | 8.67    | met     |
+| local slope, reference lagging (%)              | at most 10     | 0.46    | 2.79    | 2.15    | met     |
 | charge-pump noise floor (dBc/Hz)                | at most -110   | -112.02 | -112.25 | -111.85 | met     |
-| noise floor at ss, 3.0 V and 85 C (dBc/Hz)      | at most -110   |         | -110.58 |         | met     |
 | buffer phase margin (degrees)                   | at least 60    | 68.60   | 69.61   | 63.07   | met     |
-| buffer offset after trim (mV)                   | at most 10     | 10.17   | 9.15    | 11.07   | missed  |
-| supply current (mA)                             | at most 4.5    | 2.58    |         |         | met     |
-| peak phase error in lock (ps)                   | at most 50     | 10.99   | 13.73   | 15.38   | met     |
-| acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.88    |         |         | met     |
+| buffer offset after trim (mV)                   | at most 10     | 7.92    | 7.52    | 8.23    | met     |
+| reference spur, model (dBc)                     | at most -75    | -92.4   | -89.2   | -95.1   | met     |
+| model against the transistor curve (uA)         | at most 2      | 0.30    | 0.29    | 0.38    | met     |
+| supply current (mA)                             | at most 4.5    | 2.60    |         |         | met     |
+| peak phase error in lock (ps)                   | at most 50     | 8.65    | 10.25   | 8.45    | met     |
+| acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.89    |         |         | met     |
 | startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
 | net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
-The run ends in SIGNOFF OPEN, and one row besides those of the error and
-noise model, which is not built yet, stands in ``signoff/pending``. The
-buffer offset misses its 10 mV at tt and ff in one sample, sample 18, after
-the three attempts of section 2.3 of the design notes. Every sample of
-every row has its figure. At ss, no DC analysis reached three VTUNE points
-of sample 15 at -40 C in this run (0.7, 0.9 and 1.1 V), and the trim bench
-read them by a slow transient from the settled point at the tester's VTUNE
-(section 2.5 of the design notes). The sample's range is 0.34 %. The
-drawn cells' own configurations pass in the same CI run: cp_core's mirror
-ratio is at most 0.39 % against 2 %, and trim_dac's step error at most
-0.090 step against 0.25 over 30 samples at every corner. The project row
-range_ramp, which compares the DC reads over VTUNE with slow ramps of the
-VTUNE source (section 3), came after that run. In the second mismatch draw
-of 30 samples at ss (signoff sim with ``--seed 2``, 23 December 2026) it
-reads at most 0.021 uA against 0.05 uA.
+Every row of
+the specification was met in that run, and so were the project rows, the
+goals that compare the model's code-16 spur and static offset with the
+lock and gain benches, and the three planted faults. The run still ended
+in SIGNOFF FAIL, for one reason: signoff/pending held the buffer-offset
+row of an earlier design, which the compensation devices of section 1.8 of
+the design notes brought to 8.23 mV, and signoff fails a pending row under
+which nothing fails. The row has been removed, so signoff/pending is
+empty. The whole CI run was not repeated after that change.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -132,8 +125,20 @@ The tests of the production trim and of the bench measurements::
     make test
 
 ``make BENCH CORNER=ss_3v0_m40c`` runs one bench at one corner
-(acquire, lock, gain, trim, range, startup, settle, noise, supply,
-stability), and ``make signoff`` runs the whole sign-off.
+(acquire, lock, model, gain, trim, range, startup, settle, noise, supply,
+stability), and ``make signoff`` runs the whole sign-off. ``make
+model-check`` runs the model bench with three settling and two measured
+cycles a phase on its transistor curve, and ``make datasheet RUN=... NOTE=...``
+draws the datasheet's plots from the folders of a sign-off run.
+
+The model bench (``benches/model_bench.py``) simulates block runs at each
+corner with cpout held at 0.6, 1.5 and 2.4 V: a cycle at zero phase error
+and cycles with UP or DOWN leading by 2 ns, then test-mode .noise. From
+them ``pilotpump/model.py`` takes the pump currents, the on-time, the width
+difference, the edge charges and S_i, and predicts the spur at the worst
+residual, the code-16 spur, the static phase offset and the in-band floor.
+It then compares the model with the transistors' average current at ten
+phase errors from -500 to +500 ps.
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
 ``make crossings`` runs each block's shortest bench at the corner
 crossings of the architecture, and the gain bench at fast process, 3.6 V
@@ -165,44 +170,17 @@ extraction. CI runs every configuration under ``signoff/``.
 6 Simulation time
 -----------------
 
-Each bench run is one ngspice thread. The table below gives the run time of
-each bench of ``signoff/pilotpump.toml``, summed over its corners and
-samples, in the clean-clone CI run of commit 09d5dc2 on 23 December 2026,
-with eight runs on eight cores. That run has the netlists and layout of the
-run of section 2 and gave the same results table. A run's time is
-taken from the times of the files in its folder, from its netlist to its
-log.
-
-| Bench     | Runs | Run time (min) | Longest run (min) |
-|-----------|------|----------------|-------------------|
-| trim      | 90   | 86.3           | 9.0               |
-| lock      | 3    | 37.4           | 12.9              |
-| gain      | 3    | 25.0           | 9.1               |
-| noise     | 4    | 16.4           | 4.7               |
-| acquire   | 1    | 9.9            | 9.9               |
-| supply    | 1    | 6.9            | 6.9               |
-| stability | 3    | 6.1            | 2.4               |
-| startup   | 3    | 2.7            | 1.0               |
-| range     | 4    | 1.4            | 0.4               |
-| settle    | 3    | 1.1            | 0.4               |
-| all       | 115  | 193.3          |                   |
-
-The longest trim run is sample 15 at ss. Its VTUNE sweep down from 1.5 V
-fails after 3 minutes of gmin and source stepping, and three of its points
-take the transient read (section 2 above). A typical trim run takes 0.5 to
-1 minute. The planted fault reruns the range bench at every corner in a
-further 36 s, and trim_dac's own configuration runs its 90 step runs in
-110 s. The whole CI run of 09d5dc2 took 31 minutes on eight cores,
-208 minutes of CPU.
-
-The extracted core costs about three times the schematic in a transient.
-With a 20 ps cap, a 100 ns run of the lock bench at tt took 145 s, 107 s
-per 15 reference cycles against 33 s on the schematic, and 117 s of it
-went to loading devices. That run was made on the extraction of
-22 December 2026, before trim_dac's cascodes were redrawn as a few wide
-fingers, which halved its device count. The lock and acquire benches therefore run with a
-relaxed tolerance and the gain bench with a 10 ps cap (section 2.5 of the
-design notes).
+Each bench run is one ngspice thread. The clean-clone CI run of commit
+e93baaf took 104 minutes on eight cores and 637 minutes of CPU, against
+the 30 minutes that CI aims at and 31 minutes for commit 09d5dc2. The
+model bench took 1004, 1149 and 950 s of ngspice CPU at tt, ss and ff, and
+the planted fault compensation_gate reruns it at every corner. The lock
+bench at tt took 13 minutes alone in the run of 09d5dc2 and 28 minutes
+beside seven other runs on 23 December 2026, so its run, the acquire run
+and the model bench may take 45 minutes each. A longer run of the model
+bench (``make model-check``) passed signoff's 30 minute limit on a loaded
+machine and gave no figure. Cutting the run time, for example by giving
+the planted fault only the block runs, is still to be done.
 
 7 Layout
 --------
@@ -214,7 +192,8 @@ units, with dummies at the row ends and source straps fed at the centre.
 The DAC's reference, fixed and trim source fingers share one array, with
 each bit placed symmetrically about its centre, and its cascodes are a few
 wide fingers beside it. The table below gives each cell's area from the
-signoff runs of the CI run of section 2, and the devices of its extraction.
+signoff runs of the CI run of commit 09d5dc2, before cp_core gained its
+two compensation devices (area unchanged), and the devices of its extraction.
 
 | Cell     | Area (um2) | Devices drawn                  |
 |----------|------------|--------------------------------|
