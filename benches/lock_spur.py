@@ -12,8 +12,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from pilotpump import model                       # noqa: E402
-from waveform import WaveformError, read_columns  # noqa: E402
+from pilotpump import model                                 # noqa: E402
+from waveform import WaveformError, integral, read_columns  # noqa: E402
 
 WAVEFORM = "lock_spur.txt"
 TIME     = "time"
@@ -26,38 +26,23 @@ CYCLES   = 20
 # ----------------------------------------------------------------------------
 # Component at fref
 # ----------------------------------------------------------------------------
-def last_cycles(time, values, fref, cycles=CYCLES):
-    """Points of the last whole cycles, with the first one interpolated."""
-    start = time[-1] - cycles / fref
-    if time[0] > start:
-        span = (time[-1] - time[0]) * fref
-        raise WaveformError(f"the run holds {span:.2f} reference cycles, fewer than {cycles}")
-    first = next(k for k in range(len(time) - 1, -1, -1) if time[k] <= start)
-    if time[first] == start:
-        return time[first:], values[first:]
-    share = (start - time[first]) / (time[first + 1] - time[first])
-    value = values[first] + share * (values[first + 1] - values[first])
-    return [start] + time[first + 1:], [value] + values[first + 1:]
-
-
-def trapezoid(time, values):
-    return sum((t1 - t0) * (v0 + v1) / 2
-               for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]))
-
-
 def fundamental(time, values, fref, cycles=CYCLES):
-    """Amplitude at fref over the last cycles, trapezoidal on the points.
+    """Amplitude at fref over the last cycles of the run.
 
     The window mean is taken off first. Its exact integral against fref is
     zero, but on the simulator's uneven steps the trapezoid leaks some
     hundreds of microvolts of a 1.5 V VTUNE into a ripple of a few."""
-    time, values = last_cycles(time, values, fref, cycles)
-    window = time[-1] - time[0]
-    mean = trapezoid(time, values) / window
+    stop = time[-1]
+    start = stop - cycles / fref
+    if time[0] > start:
+        span = (stop - time[0]) * fref
+        raise WaveformError(f"the run holds {span:.2f} reference cycles, fewer than {cycles}")
+    window = stop - start
+    mean = integral(time, values, start, stop) / window
     omega = 2 * math.pi * fref
-    product = [(value - mean) * cmath.exp(-1j * omega * (moment - time[0]))
+    product = [(value - mean) * cmath.exp(-1j * omega * (moment - start))
                for moment, value in zip(time, values)]
-    return 2 / window * abs(trapezoid(time, product))
+    return 2 / window * abs(integral(time, product, start, stop))
 
 
 # ----------------------------------------------------------------------------

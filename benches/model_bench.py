@@ -15,8 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pilotpump import model                       # noqa: E402
-from waveform import WaveformError, read_columns  # noqa: E402
+from pilotpump import model                                 # noqa: E402
+from tester import FAILURE, SimulationError, spiceinit      # noqa: E402
+from waveform import WaveformError, integral, read_columns  # noqa: E402
 
 TREF_S     = model.TREF_S
 EDGE_S     = 100e-12             # clock edges, as the other benches drive them
@@ -172,28 +173,13 @@ wrdata curve.txt i(vsense)
 # ----------------------------------------------------------------------------
 # Running ngspice
 # ----------------------------------------------------------------------------
-# A singular matrix on the way to an operating point is only a warning;
-# ngspice says "error" or "aborted" when the analysis really fails. The
-# deck's title, echoed with each load, is not a message.
-FAILURE = re.compile(r"error|aborted|timestep too small|no convergence|"
-                     r"not found|cannot|no such vector", re.IGNORECASE)
+# The deck's title, echoed with each load, is not a message.
 ECHOED  = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 FIGURE  = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 
-class SimulationError(Exception):
-    pass
-
-
 def label(picoseconds):
     return f"{'m' if picoseconds < 0 else 'p'}{abs(picoseconds)}"
-
-
-def spiceinit():
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
 
 
 def common(title, vdd, phases_ps):
@@ -235,23 +221,6 @@ def crossings(time, first, second, start, stop):
             if start <= at < stop:
                 found.append((at, after > before))
     return found
-
-
-def integral(time, values, start, stop):
-    """Trapezoidal integral from start to stop, interpolating the ends."""
-    def value_at(moment):
-        for k in range(1, len(time)):
-            if time[k] >= moment:
-                share = (moment - time[k - 1]) / (time[k] - time[k - 1])
-                return values[k - 1] + share * (values[k] - values[k - 1])
-        raise WaveformError(f"{moment:.4g} s lies after the run")
-
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    points = [(start, value_at(start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(stop)))
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
 class Steering:
@@ -296,7 +265,6 @@ def excess_c(columns, steering, up_a, down_a, start, stop):
 
 def overlap(on, off, start, stop):
     return max(0.0, min(off, stop) - max(on, start))
-
 
 
 # ----------------------------------------------------------------------------

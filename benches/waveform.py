@@ -46,3 +46,20 @@ def read_columns(path, names):
         if after < before:
             raise WaveformError(f"{path}:{number}: time goes back")
     return columns
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral from start to stop, interpolating the ends."""
+    def value_at(moment):
+        for k in range(1, len(time)):
+            if time[k] >= moment:
+                share = (moment - time[k - 1]) / (time[k] - time[k - 1])
+                return values[k - 1] + share * (values[k] - values[k - 1])
+        raise WaveformError(f"{moment:.4g} s lies after the run")
+
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    points = [(start, value_at(start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))

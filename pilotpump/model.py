@@ -136,10 +136,6 @@ class Pump:
         return replace(self, down_a=self.up_a - residual * icp)
 
     @property
-    def residual(self):
-        return (self.up_a - self.down_a) / ICP_A
-
-    @property
     def start_charge_c(self):
         return sum(charge for _, charge in self.start_profile)
 

@@ -24,7 +24,6 @@ from waveform import read_columns                  # noqa: E402
 
 CORNERS = {"tt_3v3_27c": "tt, 3.3 V, 27 C", "ss_3v0_m40c": "ss, 3.0 V, -40 C", "ff_3v6_85c": "ff, 3.6 V, 85 C"}
 COLOURS = {"tt_3v3_27c": "tab:blue", "ss_3v0_m40c": "tab:green", "ff_3v6_85c": "tab:red"}
-FIGURE  = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 CURVE   = re.compile(r"^#\s*([-+]\d+) ps\s+transistors\s+(\S+) uA\s+model\s+(\S+) uA", re.MULTILINE)
 VTUNE   = re.compile(r"^#\s*vtune (\S+) V\s+net (\S+) uA", re.MULTILINE)
 CODE    = re.compile(r"^#\s*code (\d+) current (\S+) uA", re.MULTILINE)
@@ -42,8 +41,9 @@ def text(path):
 
 
 def figures(path):
-    return {name: float(value) for name, value in FIGURE.findall(text(path))
-            if re.fullmatch(r"[-+0-9.eE]+", value)}
+    found = (model_bench.FIGURE.match(line) for line in text(path).splitlines())
+    return {match.group(1): float(match.group(2)) for match in found
+            if match and re.fullmatch(r"[-+0-9.eE]+", match.group(2))}
 
 
 def corner_folders(bench):
