@@ -67,12 +67,13 @@ over mismatch samples gives the worst of its 30 samples. The datasheet
 Every row of
 the specification was met in that run, and so were the project rows, the
 goals that compare the model's code-16 spur and static offset with the
-lock and gain benches, and the three planted faults. The run still ended
-in SIGNOFF FAIL, for one reason: signoff/pending held the buffer-offset
-row of an earlier design, which the compensation devices of section 1.8 of
-the design notes brought to 8.23 mV, and signoff fails a pending row under
-which nothing fails. The row has been removed, so signoff/pending is
-empty. The whole CI run was not repeated after that change.
+lock and gain benches, and the three planted faults. That run ended in
+SIGNOFF FAIL only because signoff/pending still held the buffer-offset row
+of an earlier design, which the compensation devices of section 1.8 of the
+design notes brought to 8.23 mV. With the row removed, signoff/pending is
+empty, and the clean-clone CI run of commit 859cb3f (23 December 2026,
+97 minutes on eight cores) gave every figure of the table unchanged and
+ended in SIGNOFF PASS for all three configurations, with exit 0.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -171,8 +172,9 @@ extraction. CI runs every configuration under ``signoff/``.
 -----------------
 
 Each bench run is one ngspice thread. The clean-clone CI run of commit
-e93baaf took 104 minutes on eight cores and 637 minutes of CPU, against
-the 30 minutes that CI aims at and 31 minutes for commit 09d5dc2. The
+e93baaf took 104 minutes on eight cores and 637 minutes of CPU, and that
+of commit 859cb3f 97 minutes and 582 minutes of CPU, against the 30
+minutes that CI aims at and 31 minutes for commit 09d5dc2. The
 model bench took 1004, 1149 and 950 s of ngspice CPU at tt, ss and ff, and
 the planted fault compensation_gate reruns it at every corner. The lock
 bench at tt took 13 minutes alone in the run of 09d5dc2 and 28 minutes
