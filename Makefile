@@ -8,7 +8,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := acquire lock model gain trim range startup settle noise supply stability
 
-.PHONY: all demo test signoff venv layout crossings mismatch model-check datasheet $(BENCHES)
+.PHONY: all demo test signoff venv layout crossings mismatch model-check lock-ends datasheet $(BENCHES)
 
 all: test
 
@@ -78,6 +78,12 @@ mismatch: layout
 # cycle at each phase error. This run takes three and two, for the record.
 model-check: layout
 	MODEL_CURVE_SETTLE=3 MODEL_CURVE_MEASURED=2 signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_check
+
+# The lock bench with the VCO centred at the ends of the VTUNE range, where
+# the edge charges that the pairs leave differ most. signoff sets vtune0
+# after the deck's own value, and the bench starts 100 mV above it.
+lock-ends: layout
+	signoff sim $(CONFIG) lock --corner $(CORNER) --at vtune0=0.6,2.4 -j 2 --out build/lock_ends
 
 # Datasheet plots from the folders of a sign-off run (RUN) and its name (NOTE)
 RUN  ?= build/signoff

@@ -17,7 +17,12 @@ xref     ref    clock_50ohm  delay=0
 xdiv     div    clock_50ohm  delay={phase}
 vsense   cpout  pump  0
 xfilter  pump   zero  tune  customer_filter
-.ic v(pump)=1.5 v(zero)=1.5 v(tune)=1.5
+
+* Start the filter where a steady phase error holds it, with the pump node
+* R2 times the nominal average current above the zero node, so that the
+* average is not read during the filter's 30 ns climb from a flat start.
+.param settled = {1.5+phase*400u/tref*5k}
+.ic v(pump)={settled} v(zero)=1.5 v(tune)={settled}
 
 * ----------------------------------------------------------------------------
 * Six phase errors, average over cycles 3 to 9

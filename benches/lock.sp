@@ -13,7 +13,7 @@ xref     ref    reference_by_phase
 xvco     tune   theta  div  vco_by64
 vsense   cpout  pump  0
 xfilter  pump   zero  tune  customer_filter
-.ic v(pump)=1.6 v(zero)=1.6 v(tune)=1.6 v(theta)=0
+.ic v(pump)={vtune0+0.1} v(zero)={vtune0+0.1} v(tune)={vtune0+0.1} v(theta)=0
 
 * phase error in ps, reference leading positive, wrapped to one cycle
 berror   error  0  v={-1e12*tref*(v(theta)-floor(v(theta)+0.5))}

@@ -125,17 +125,18 @@ hsense   current 0     vsense 1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb)
+save i(vsense) v(xdut.upb) v(xdut.dn)
 foreach millivolts {vtunes}
   let vt = $millivolts/1000
   alter vtune dc = $&vt
   tran 1p {stop:.6e} 0 {step}
-  wrdata blocks_$millivolts i(vsense) v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb)
+  wrdata blocks_$millivolts i(vsense) v(xdut.upb) v(xdut.dn)
 end
 
 * test mode, cpout held
 save all
 let supply = @vdda[dc]
+echo "supply_v = $&supply"
 alter vtest dc = $&supply
 foreach millivolts {vtunes}
   let vt = $millivolts/1000
@@ -151,11 +152,9 @@ end
 .end
 """
 
-# The curve holds cpout at VTUNE as well. With the filter started from .ic,
-# the pump node climbs by its average current times R2 over the first
-# 30 ns, and the macro's own capacitance on cpout (about 0.65 pF) takes up
-# to 10 fC a cycle from the pump on the way, which is the bench's start and
-# not the pump (design notes, section 2.9).
+# The curve holds cpout at VTUNE as well, as the block runs do. The gain
+# bench, with the customer's filter on cpout, reads about 3 % less current
+# at 500 ps, a difference that is still open (design notes, section 2.9).
 CURVE = HEADER + """\
 vsense   cpout   held  0
 vtune    held    0     dc {vtune}
@@ -224,12 +223,16 @@ def crossings(time, first, second, start, stop):
 
 
 class Steering:
-    """Gate crossings of one cycle: when each pair steers to cpout."""
+    """Switch-gate crossings of one cycle, timed as the noise bench times them.
 
-    def __init__(self, columns, start, stop):
+    UP steers to cpout while upb, the gate of its output switch, sits below
+    half the supply, and DOWN while dn sits above it."""
+
+    def __init__(self, columns, start, stop, supply):
         time = columns["time"]
-        self.up = crossings(time, columns["v(xdut.up)"], columns["v(xdut.upb)"], start, stop)
-        self.down = crossings(time, columns["v(xdut.dn)"], columns["v(xdut.dnb)"], start, stop)
+        half = [supply / 2] * len(time)
+        self.up = crossings(time, half, columns["v(xdut.upb)"], start, stop)
+        self.down = crossings(time, columns["v(xdut.dn)"], half, start, stop)
         for pair, found in (("UP", self.up), ("DOWN", self.down)):
             if [rising for _, rising in found] != [True, False]:
                 raise WaveformError(f"{pair} pair does not turn on and off once in the cycle: {found}")
@@ -270,7 +273,7 @@ def overlap(on, off, start, stop):
 # ----------------------------------------------------------------------------
 # Block parameters
 # ----------------------------------------------------------------------------
-COLUMNS          = ("time", "i(vsense)", "v(xdut.up)", "v(xdut.upb)", "v(xdut.dn)", "v(xdut.dnb)")
+COLUMNS          = ("time", "i(vsense)", "v(xdut.upb)", "v(xdut.dn)")
 PLATEAU_SETTLE_S = 1.0e-9
 PLATEAU_GUARD_S  = 0.2e-9
 BIN_S            = 20e-12
@@ -282,29 +285,29 @@ def activity_window(cycle, phase_ps):
     return cycle * TREF_S + min(0.0, phase_s) - 1.0e-9, cycle * TREF_S + max(0.0, phase_s) + 1.9e-9
 
 
-def leading_current(columns, window, up_first):
+def leading_current(columns, window, supply, up_first):
     """Current of the pair that starts first, alone on cpout, and its drift."""
-    steering = Steering(columns, *window)
+    steering = Steering(columns, *window, supply)
     if up_first:
         return plateau_a(columns, steering.up_on + PLATEAU_SETTLE_S, steering.down_on - PLATEAU_GUARD_S)
     level, drift = plateau_a(columns, steering.down_on + PLATEAU_SETTLE_S, steering.up_on - PLATEAU_GUARD_S)
     return -level, -drift
 
 
-def split_charges(columns, window, up_a, down_a):
+def split_charges(columns, window, supply, up_a, down_a):
     """Excess charge of the first start edge, and of everything after it."""
-    steering = Steering(columns, *window)
+    steering = Steering(columns, *window, supply)
     middle = (steering.up_on + steering.down_on) / 2
     return (excess_c(columns, steering, up_a, down_a, window[0], middle),
             excess_c(columns, steering, up_a, down_a, middle, window[1]))
 
 
-def profiles(columns, window, up_a, down_a, width=BIN_S):
+def profiles(columns, window, supply, up_a, down_a, width=BIN_S):
     """Excess charge in bins, split halfway between start and reset.
 
     Start bins are timed from UP's crossing and reset bins from UP's end,
     which is where the model puts the start and the reset."""
-    steering = Steering(columns, *window)
+    steering = Steering(columns, *window, supply)
     split = ((steering.up_on + steering.down_on) / 2 + (steering.up_off + steering.down_off) / 2) / 2
     start_profile, reset_profile = [], []
     for low, high, target, origin in ((window[0], split, start_profile, steering.up_on),
@@ -337,17 +340,19 @@ def pump_at(columns, schedule, millivolts, figures):
     lagging = activity_window(*cycles[LAGGING])
     zero = activity_window(*cycles[ZERO])
 
+    supply = number(figures, "supply_v")
+
     # currents of each pair alone
-    up_a, up_drift = leading_current(columns, leading, True)
-    down_a, down_drift = leading_current(columns, lagging, False)
+    up_a, up_drift = leading_current(columns, leading, supply, True)
+    down_a, down_drift = leading_current(columns, lagging, supply, False)
 
     # each pair's start edge alone, and the reset read after each
-    up_on, after_up = split_charges(columns, leading, up_a, down_a)
-    down_on, after_down = split_charges(columns, lagging, up_a, down_a)
+    up_on, after_up = split_charges(columns, leading, supply, up_a, down_a)
+    down_on, after_down = split_charges(columns, lagging, supply, up_a, down_a)
     reset_reads = (after_up - down_on, after_down - up_on)
 
     # both pairs together at zero error
-    start_profile, reset_profile, steering = profiles(columns, zero, up_a, down_a)
+    start_profile, reset_profile, steering = profiles(columns, zero, supply, up_a, down_a)
     pump = model.Pump(up_a=up_a, down_a=down_a,
                       on_time_s=(steering.up_width + steering.down_width) / 2,
                       width_difference_s=steering.up_width - steering.down_width,
@@ -366,7 +371,7 @@ def pump_at(columns, schedule, millivolts, figures):
                         ("t_on_ps", pump.on_time_s * 1e12), ("width_difference_ps", pump.width_difference_s * 1e12),
                         ("up_start_fc", up_on * 1e15), ("down_start_fc", down_on * 1e15),
                         ("start_fc", pump.start_charge_c * 1e15), ("reset_fc", pump.reset_charge_c * 1e15),
-                        ("doublet_fc", (pump.start_charge_c - pump.reset_charge_c) / 2 * 1e15)):
+                        ("doublet_fc", pump.doublet_charge_c * 1e15)):
         print(f"{name}_{millivolts} = {value:.4f}")
     return pump
 
@@ -429,6 +434,7 @@ def main():
     print(f"spur_dbc = {worst:.3f}")
     print(f"spur_code16_dbc = {model.spur_dbc(typical, loop):.3f}")
     print(f"offset_ps = {model.static_offset_s(typical) * 1e12:.3f}")
+    print(f"doublet_max_fc = {max(abs(pump.doublet_charge_c) for pump in pumps.values()) * 1e15:.3f}")
     floors = [model.floor_dbc_hz(pumps[mv], loop) for mv in VTUNES_MV]
     print(f"floor_dbc = {max(floors):.3f}")
 

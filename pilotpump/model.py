@@ -147,6 +147,11 @@ class Pump:
     def edge_charge_c(self):
         return self.start_charge_c + self.reset_charge_c
 
+    @property
+    def doublet_charge_c(self):
+        """Half the start charge less the reset charge: the part that cancels."""
+        return (self.start_charge_c - self.reset_charge_c) / 2
+
 
 @dataclass(frozen=True)
 class Cycle:

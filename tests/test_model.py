@@ -70,6 +70,7 @@ def test_doublet_of_known_charge_and_spacing():
     # 50 fC in at the start, out at reset 400 ps later
     doublet = pump(start_profile=((0.0, -50 * FC),), reset_profile=((0.0, 50 * FC),))
     assert model.static_offset_s(doublet) == pytest.approx(0.0, abs=1e-18)
+    assert doublet.doublet_charge_c == pytest.approx(-50 * FC, rel=1e-12)
     locked = model.cycle(doublet, 0.0)
     expected = 2 * model.FREF_HZ * 50 * FC * 2 * math.sin(math.pi * 400 * PS / model.TREF_S)
     assert locked.harmonic_a(1) == pytest.approx(expected, rel=1e-9)

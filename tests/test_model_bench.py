@@ -45,14 +45,13 @@ def spike(t, at, charge, width=20 * PS):
 
 def cycle_columns(up_on, up_off, down_on, down_off, spikes, up_a=400 * UA, down_a=390 * UA):
     time = [k * 1 * PS for k in range(0, 6000)]
-    up, upb = gate_pair(time, up_on, up_off)
-    dn, dnb = gate_pair(time, down_on, down_off)
+    _, upb = gate_pair(time, up_on, up_off)
+    dn, _ = gate_pair(time, down_on, down_off)
     current = []
     for t in time:
         level = (up_a if up_on <= t < up_off else 0.0) - (down_a if down_on <= t < down_off else 0.0)
         current.append(level + sum(spike(t, at, charge) for at, charge in spikes))
-    return {"time": time, "i(vsense)": current, "v(xdut.up)": up, "v(xdut.upb)": upb,
-            "v(xdut.dn)": dn, "v(xdut.dnb)": dnb}
+    return {"time": time, "i(vsense)": current, "v(xdut.upb)": upb, "v(xdut.dn)": dn}
 
 
 def test_triangle_holds_its_charge():
@@ -66,18 +65,18 @@ def test_triangle_holds_its_charge():
 # ----------------------------------------------------------------------------
 def test_crossings_find_both_edges_in_order():
     columns = cycle_columns(1000 * PS, 1400 * PS, 1010 * PS, 1390 * PS, [])
-    steering = model_bench.Steering(columns, 500 * PS, 5000 * PS)
+    steering = model_bench.Steering(columns, 500 * PS, 5000 * PS, VDD)
     assert steering.up_on == pytest.approx(1000 * PS, abs=0.01 * PS)
     assert steering.up_off == pytest.approx(1400 * PS, abs=0.01 * PS)
     assert steering.down_on == pytest.approx(1010 * PS, abs=0.01 * PS)
     assert steering.up_width - steering.down_width == pytest.approx(20 * PS, abs=0.02 * PS)
 
 
-def test_swapped_gates_are_not_read_as_a_pulse():
+def test_inverted_gate_is_not_read_as_a_pulse():
     columns = cycle_columns(1000 * PS, 1400 * PS, 1000 * PS, 1400 * PS, [])
-    columns["v(xdut.up)"], columns["v(xdut.upb)"] = columns["v(xdut.upb)"], columns["v(xdut.up)"]
+    columns["v(xdut.upb)"] = [VDD - v for v in columns["v(xdut.upb)"]]
     with pytest.raises(WaveformError):
-        model_bench.Steering(columns, 500 * PS, 5000 * PS)
+        model_bench.Steering(columns, 500 * PS, 5000 * PS, VDD)
 
 
 def test_integral_of_a_ramp_with_cut_ends():
@@ -104,7 +103,7 @@ def test_excess_charge_of_known_spikes():
     columns = cycle_columns(1000 * PS, 1400 * PS, 1000 * PS, 1400 * PS,
                             [(1030 * PS, 12 * FC), (1430 * PS, -7 * FC)])
     window = (500 * PS, 3000 * PS)
-    start, reset, steering = model_bench.profiles(columns, window, 400 * UA, 390 * UA)
+    start, reset, steering = model_bench.profiles(columns, window, VDD, 400 * UA, 390 * UA)
     assert sum(q for _, q in start) == pytest.approx(12 * FC, rel=0.01)
     assert sum(q for _, q in reset) == pytest.approx(-7 * FC, rel=0.01)
 
@@ -118,7 +117,7 @@ def test_excess_charge_of_known_spikes():
 def test_wrong_plateau_shows_as_charge():
     # reading DOWN 10 uA high over its 400 ps adds 4 fC
     columns = cycle_columns(1000 * PS, 1400 * PS, 1000 * PS, 1400 * PS, [])
-    steering = model_bench.Steering(columns, 500 * PS, 3000 * PS)
+    steering = model_bench.Steering(columns, 500 * PS, 3000 * PS, VDD)
     excess = model_bench.excess_c(columns, steering, 400 * UA, 400 * UA, 500 * PS, 3000 * PS)
     assert excess == pytest.approx(4 * FC, rel=0.01)
 
@@ -127,7 +126,7 @@ def test_split_of_separate_starts():
     # UP starts 1 ns before DOWN; its own start edge holds -5 fC
     columns = cycle_columns(1000 * PS, 2400 * PS, 2000 * PS, 2400 * PS,
                             [(1020 * PS, -5 * FC), (2020 * PS, 9 * FC), (2420 * PS, -3 * FC)])
-    first, rest = model_bench.split_charges(columns, (500 * PS, 4000 * PS), 400 * UA, 390 * UA)
+    first, rest = model_bench.split_charges(columns, (500 * PS, 4000 * PS), VDD, 400 * UA, 390 * UA)
     assert first == pytest.approx(-5 * FC, rel=0.01)
     assert rest == pytest.approx(6 * FC, rel=0.01)
 
