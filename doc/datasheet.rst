@@ -77,7 +77,7 @@ edges, and the customer's filter of section 7 on cpout.
 The table below gives each figure over the three sign-off corners (tt at
 3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives, ff at 3.6 V and
 85 C with bcs passives), from the signoff run of ``signoff/pilotpump.toml``
-in the clean-clone CI run of commit e93baaf on 23 December 2026. cp_core
+in the clean-clone CI run of commit bb790be on 23 December 2026. cp_core
 and trim_dac are simulated from their extraction, the other blocks from
 their schematic. "Transistors" marks a figure simulated on that netlist,
 "model" one from the error and noise model with parameters from block runs
@@ -105,21 +105,21 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - at most 3
      - transistors
    * - Average gain (nA/ps)
-     - 78.38
-     - 78.38
-     - 78.78
+     - 79.18
+     - 79.18
+     - 79.80
      - 77.52 to 85.64
      - transistors
    * - Local slope from 5 to 25 ps, leading (%)
-     - 0.33
-     - 1.99
-     - 8.67
+     - 0.16
+     - 1.11
+     - 8.19
      - at most 10
      - transistors
    * - Local slope from 5 to 25 ps, lagging (%)
-     - 0.46
-     - 0.46
-     - 2.79
+     - 1.28
+     - 1.28
+     - 2.04
      - at most 10
      - transistors
    * - Charge-pump share of the in-band floor (dBc/Hz)
@@ -129,27 +129,33 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - at most -110
      - transistors (.noise estimate)
    * - In-band floor, model (dBc/Hz)
-     - -112.54
-     - -112.37
-     - -112.26
+     - -112.08
+     - -111.92
+     - -111.81
      -
      - model
    * - Reference spur at the worst residual (dBc)
-     - -95.1
-     - -92.4
-     - -89.2
+     - -94.8
+     - -93.2
+     - -90.9
      - at most -75 (stretch -80)
      - model
+   * - Largest edge-charge doublet (fC)
+     - 23.3
+     - 24.9
+     - 29.6
+     - at most 50
+     - model
    * - Model against the transistor curve (uA)
+     - 0.28
      - 0.29
-     - 0.30
-     - 0.38
+     - 0.36
      - at most 2
      - model and transistors
    * - Static phase offset, model (ps)
-     - -10.79
-     - -10.79
-     - -9.75
+     - -10.76
+     - -10.76
+     - -9.72
      -
      - model
    * - Peak phase error in lock (ps)
@@ -195,7 +201,8 @@ and of the transistors (cpout held at 1.5 V), and the dead-zone region.
 .. image:: current_phase.png
 
 The spur of the model against the trim residual at each VTUNE is shown
-below. The worst case is VTUNE 2.4 V with 3 % of Icp.
+below. The worst case at tt is VTUNE 0.6 V with +3 % of Icp, and at ss,
+the worst corner, VTUNE 2.4 V with +3 %.
 
 .. image:: spur_residual.png
 
@@ -243,9 +250,13 @@ README, section 7.
 9 Verification
 ==============
 
-Three faults are planted by the sign-off: the DOWN dummy switch's gate on dn
-(range row), the UP compensation device's gate on upb (reference spur row,
--74.9 dBc at tt against -75) and a mirror drain strap in the layout (LVS of
-cp_core). All three were caught in the CI run of section 4. The crossings
-of the corners are recorded in section 3.1 of the design notes, on the
-design before the compensation devices.
+Three faults are planted by the sign-off: the DOWN dummy switch's gate on
+dn (range row), the UP compensation device's gate on upb (edge-charge
+doublet row, 155.9 to 163.6 fC against 50 fC) and a mirror drain strap in
+the layout (LVS of cp_core). All three were caught in the CI run of section
+4. The crossings of the corners are recorded in section 3.1 of the design
+notes, on the design before the compensation devices. Only the gain bench
+at fast process, 3.6 V and -40 C was run again after them. There the
+leading local slope reads 9.28 % against 10 %, the closest margin of the
+design. ``make lock-ends`` runs the lock bench at VTUNE 0.6 and 2.4 V,
+outside CI. Its figures at tt are in section 2.9 of the design notes.

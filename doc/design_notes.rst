@@ -983,13 +983,55 @@ the README's results, and the -111 dBc/Hz aim stays open.
   -10.2 ps from the gain bench. Each VTUNE now has a transient of its own
   from its operating point, and the zero cycle follows three cycles at
   zero error, clear of the cascode-bias kick of a 2 ns pulse.
-- With the filter started from .ic the transistor curve sat 2.0 to
-  2.2 uA below the model at 500 ps. The pump node climbs by the average
-  current times R2 over the first 30 ns, and about 0.65 pF of the macro's
-  own capacitance on cpout takes up to 10 fC a cycle on the way. With
-  cpout held (schematic, tt) the same points read 41.5 uA against 39.7 uA
-  with the filter. The model bench's curve holds cpout at 1.5 V. The gain
-  bench keeps the filter, so its slope carries this start-up loss.
+- With the filter started flat from .ic the transistor curve sat 2.0 to
+  2.2 uA below the model at 500 ps. With cpout held (schematic, tt) the
+  same points read 41.5 uA against 39.7 uA with the filter, so the model
+  bench's curve holds cpout at 1.5 V. The cause was taken to be the
+  filter's start, in which the pump node climbs by the average current
+  times R2 over the first 30 ns. The gain bench now starts the filter
+  where a steady phase error holds it. In signoff sim runs of the gain
+  bench on 23 December 2026 that moved the slope from 78.38, 78.74 and
+  78.78 nA/ps to 79.18, 79.80 and 79.76 nA/ps at tt, ss and ff, and the
+  leading local slope at ff from 8.67 to 8.19 %. With C1 doubled in a
+  scratch copy the slope at tt read 79.59 nA/ps, so charge shared with C1
+  is not the cause either. The remaining 2.8 nA/ps at tt, 3.4 % of the
+  held curve's 82.4 nA/ps, is not explained.
+- The model bench timed each pair where its two gate lines crossed, and
+  the noise bench where the output switch's gate crosses half the supply.
+  The model's on-time was 37 ps shorter and its floor 0.35 dB lower than
+  the noise bench's at tt. The model bench now times the pairs at the
+  gates as well. In a signoff sim run of the model bench at tt on
+  23 December 2026 the on-time at VTUNE 1.5 V moved from 361 to 398 ps,
+  the model's floor from -112.37 to -111.92 dBc/Hz against -112.02 from
+  the noise bench, the worst spur from -92.4 to -93.2 dBc and the static
+  offset by 0.04 ps. The code-16 spur moved from -116.5 to -100.9 dBc.
+  Below about -100 dBc the spur rests on a few fC placed within 20 ps,
+  which the two timings place differently, and the spur goal's floor
+  (architecture, section 5.3) takes that in.
+- The planted fault compensation_gate was aimed at the ref_spur row. It
+  read -74.87, -74.20 and -75.14 dBc at tt, ss and ff with the pairs
+  timed at their gate lines' crossing, and -75.89 and -75.49 dBc at tt
+  and ss with the pairs timed at the gates, where it would no longer be
+  caught. The fault now fails the edge_doublet row, which holds the
+  model's largest doublet to the 50 fC of the spur budget (architecture,
+  section 4.5). In the CI run of commit bb790be it read 155.9 to
+  163.6 fC over the corners, against 23.3 to 29.6 fC for the design.
+- ``make lock-ends`` runs the lock bench at tt with the VCO centred at
+  VTUNE 0.6 and 2.4 V. On 23 December 2026 the mean phase error read
+  -22.27 and -46.26 ps and the peak 23.12 and 46.38 ps. From the block
+  runs of the model bench's run at tt of the same day, pilotpump.model
+  gives a static offset of -24.53 and -48.78 ps there, 2.2 ps from the
+  loop as at 1.5 V. At 2.4 V the spur read -89.30 dBc from the pump
+  current and -89.58 dBc from the VTUNE ripple, while the model gives
+  -96.29 dBc at code 16. The model takes its edge profiles from a cycle
+  at zero error, while the loop at 2.4 V sits 46 ps from it, so that the
+  start edges of the two pairs no longer coincide. This is open (design
+  review, finding M7).
+- ``make model-check`` runs the model bench with three settling and two
+  measured cycles a phase on the transistor curve. At tt on 23 December
+  2026 (commit bb790be) its ten points lay within 0.011 uA of the CI run's
+  one settling and one measured cycle, and the curve error read 0.291 uA
+  against 0.288 uA, in 697 s of CPU.
 - The deck title "average current against phase error" matched the word
   error in the failure check, and two clock sources whose breakpoints
   differed by a rounding error stopped a transient with timestep too
@@ -1098,6 +1140,17 @@ slope, and the leading row falls from 6.07 to 1.74 %. Why it falls was not
 traced. The average slope is 0.8 % above its lower limit. The
 intercept is 3.6 ps further from zero than at the fast corner, which the
 lock row's 50 ps allows.
+
+That run predates the compensation devices of section 1.8 and the gain
+bench's settled start. The same run of commit bb790be on 23 December 2026
+(``signoff sim``, cp_core and trim_dac from their extraction) read a slope
+of 79.78 nA/ps, local slopes of 9.28 % leading and 2.27 % lagging, and an
+intercept of -9.65 ps. The leading row now has 0.72 % of margin at this
+crossing, against 1.81 % at the fast corner in the CI run of that commit
+(8.19 %). The compensation devices load the up and dnb drivers, which
+raised the leading local slope at ff from 6.07 to 8.67 % (section 1.8),
+and the cold crossing moved with it. The row is still met there, so it
+did not become a project row, and it is the closest margin of the design.
 
 3.2 Mismatch
 ------------

@@ -94,7 +94,7 @@ trim_dac simulated from their extraction.
        47 degrees).
      - moderate
      - The model computes the loop from the filter values.
-     - pytest case ``test_loop_figures`` of ``make test`` in the CI run of commit e93baaf (23 December 2026):
+     - pytest case ``test_loop_figures`` of ``make test`` in the CI run of commit bb790be (23 December 2026):
        1.57 MHz, 39.6 degrees, 3.7 dB and 6.73 ohm from the filter values.
 
 2 Findings of the second review
@@ -174,11 +174,12 @@ with cp_core and trim_dac simulated from their extraction.
      - serious
      - Architecture section 4.5 gains the 50 fC doublet line. The model
        takes each edge's charge from block runs.
-     - model bench rows ref_spur and ref_spur_stretch in the CI run of commit e93baaf (23 December 2026):
-       worst spur -92.4, -89.2 and -95.1 dBc (tt, ss, ff) against -75,
-       at VTUNE 2.4 V and +3 %. Charge-compensation devices added where the
-       uncancelled charge exceeded 50 fC (design notes, section 1.8).
-       Planted fault ``compensation_gate`` caught by ref_spur. Code-16
+     - model bench rows ref_spur, ref_spur_stretch and edge_doublet in the CI run of commit bb790be (23 December 2026):
+       worst spur -93.2, -90.9 and -94.8 dBc (tt, ss, ff) against -75, at
+       VTUNE 0.6, 2.4 and 0.6 V and +3 %, and largest doublet 24.9, 29.6
+       and 23.3 fC against 50 fC. Charge-compensation devices added where
+       the uncancelled charge exceeded 50 fC (design notes, section 1.8).
+       Planted fault ``compensation_gate`` caught by edge_doublet. Code-16
        spur against the lock bench in the goals spur_agreement.
    * - U2
      - Trim bits 20 % heavy pass a bound on each step, yet a die at
@@ -321,20 +322,22 @@ that of section 3.
      - The lock bench is to give the spur from the pump current and from
        the VTUNE ripple, and the comparison passes within 2 dB or with
        both at or below -100 dBc.
-     - goals spur_agreement in the CI run of commit e93baaf (23 December 2026): model -116.5, -118.7 and
-       -107.5 dBc against the lock bench's -106.2, -100.4 and -105.8 dBc
-       (tt, ss, ff). Both at or below -100 dBc at tt and ss, within 1.8 dB
-       at ff. The lock bench's two ways read -106.2 and -106.9 dBc at tt.
+     - goals spur_agreement in the CI run of commit bb790be (23 December 2026): model -100.9, -99.7 and
+       -105.1 dBc against the lock bench's -106.2, -100.4 and -105.8 dBc
+       (tt, ss, ff). Both at or below -100 dBc at tt, within 0.8 dB at
+       ss and ff. The lock bench's two ways read -106.2 and -106.9 dBc at
+       tt in the CI run of commit e93baaf, whose lock figures are the same.
    * - V3
      - The static phase offset checks the model's edge charges from a
        second side.
      - moderate
      - The model is to give its static phase offset beside the gain
        bench's intercept and the lock bench's mean phase error.
-     - goals offset_agreement in the CI run of commit e93baaf (23 December 2026): model -10.79, -10.45 and
-       -9.75 ps, gain intercept -10.17, -9.97 and -8.94 ps, lock mean
-       -8.63, -10.14 and -8.37 ps (tt, ss, ff), worst gap 2.16 ps against
-       3 ps.
+     - goals offset_agreement and offset_benches in the CI run of commit bb790be (23 December 2026): model
+       -10.76, -10.41 and -9.72 ps, gain intercept -10.36, -9.90 and
+       -8.89 ps, lock mean -8.63, -10.14 and -8.37 ps (tt, ss, ff), worst
+       gap of the model 2.12 ps against 3 ps, and of the two benches
+       1.73 ps against 2 ps.
    * - V4
      - The dead-zone rows were unread at fast process, 3.6 V and -40 C,
        where the on-time is shortest (320 ps).
@@ -343,7 +346,9 @@ that of section 3.
      - gain bench at ff_3v6_85c with ``--at temp=-40`` on the extraction
        (signoff sim, 23 December 2026, design notes section 3.1): slope
        78.16 nA/ps, local slopes 1.74 % (leading) and 1.84 % (lagging)
-       against 10 %. No project row was needed.
+       against 10 %. No project row was needed. The same run of commit
+       bb790be, after the compensation devices, read 79.78 nA/ps, 9.28 %
+       and 2.27 % (design notes, section 3.1).
    * - W1
      - Figures in the design notes and the README came from earlier
        designs without saying so, for example zero-error intercepts of
@@ -361,8 +366,9 @@ that of section 3.
 
 The model, its bench and the compensation devices of commit e93baaf were
 read by a reviewer with no part in them, by reading and hand calculation
-only. The table below gives each finding with its fix or the reason for
-none.
+only (M1 to M6). M7 was found by the lock runs at the ends of the VTUNE
+range that M3 asked for. The table below gives each finding with its fix
+or the reason for none.
 
 .. list-table::
    :header-rows: 1
@@ -378,37 +384,72 @@ none.
        the model (-116.5 dBc) and the lock bench (-106.2 dBc, two ways
        within 0.7 dB) can differ by 10 dB.
      - moderate
-     - none yet. The goal follows section 5.3 of the architecture. The
-       10 dB gap at tt is open.
-     - the goals spur_agreement in the CI run of commit e93baaf (23 December 2026).
+     - none to the goal, whose floor is that of section 5.3 of the
+       architecture. With the pairs timed at their gates (M6) the model's
+       code-16 spur reads -100.9, -99.7 and -105.1 dBc at tt, ss and ff
+       against the lock bench's -106.2, -100.4 and -105.8 dBc. Where the
+       lock bench resolves the spur, at VTUNE 2.4 V, the model reads
+       7 dB low (M7).
+     - the goals spur_agreement in the CI run of commit bb790be (23 December 2026).
    * - M2
      - The model is compared with a curve taken with cpout held. The gain
        bench with the filter reads 2.06 uA lower at 500 ps.
      - moderate
-     - none yet. The gap is the filter's start from .ic (design notes,
-       section 2.9). The gain slope's margin fell to 0.86 nA/ps at tt.
-     - gain_slope in the CI run of commit e93baaf (23 December 2026): 78.38 nA/ps at tt.
+     - The gain bench starts its filter settled for each phase error,
+       which moved the slope at tt from 78.38 to 79.18 nA/ps. A run with
+       C1 doubled read 79.59 nA/ps, so charge shared with C1 is not the
+       cause either. The remaining 3.4 % between the held curve and the
+       loaded bench is open (design notes, section 2.9).
+     - gain_slope in the CI run of commit bb790be (23 December 2026), and
+       a signoff sim run of the gain bench with C1 doubled in a scratch
+       copy (23 December 2026).
    * - M3
      - The offset and spur comparisons run at VTUNE 1.5 V only. At 2.4 V
        the model's static offset is -48.5 ps at code 16.
      - moderate
-     - none yet. No lock run at VTUNE 2.4 V was made.
-     - not covered.
+     - ``make lock-ends`` runs the lock bench with the VCO centred at
+       VTUNE 0.6 and 2.4 V. At tt the mean phase error reads -22.27 and
+       -46.26 ps against the model's -24.53 and -48.78 ps, the same
+       2.2 ps apart as at 1.5 V, and the peak 23.12 and 46.38 ps.
+     - ``make lock-ends`` at tt (23 December 2026). ss and ff were not run.
    * - M4
      - The planted fault is caught by 0.1 dB at tt.
      - moderate
-     - none yet. The faulted figures at ss and ff were not read.
-     - fault compensation_gate caught in the CI run of commit e93baaf (23 December 2026).
+     - The fault now fails the edge_doublet row, which holds the model's
+       largest edge-charge doublet to the 50 fC of section 4.5 of the
+       architecture. It reads 155.9 to 163.6 fC over the corners. Under
+       the fault the reference spur read -74.87, -74.20 and -75.14 dBc at
+       tt, ss and ff, and -75.89 and -75.49 dBc at tt and ss once the
+       pairs were timed at their gates, so the old aim would have missed.
+     - fault compensation_gate in the CI run of commit bb790be (23 December 2026).
    * - M5
      - The model bench and its fault rerun take about 110 CPU minutes.
      - moderate
-     - none yet. The CI run took 104 minutes on eight cores, against the
-       30 minute aim.
+     - none to the bench. It took 378 to 435 s of CPU a corner beside
+       ten other runs on eight cores. The 950 to 1149 s of the CI run of
+       commit 859cb3f were read while other long runs shared the
+       machine. The CI time is set by the lock bench, which starts after
+       the 90 trim runs (README, section 6).
      - README, section 6.
    * - M6
      - On-time and width difference are taken at the up/upb and dn/dnb
        crossings, 37 ps shorter than at the switch gates, so the model's
        floor is about 0.4 dB optimistic.
      - minor
-     - none yet. The noise row's own figure is taken at the gates.
-     - cp_noise in the CI run of commit e93baaf (23 December 2026).
+     - The model bench times each pair where its output switch's gate
+       crosses half the supply, as the noise bench does. At tt the model's
+       floor reads -111.92 dBc/Hz against -112.02 from the noise bench.
+     - cp_noise and the model's floor in the CI run of commit bb790be (23 December 2026).
+   * - M7
+     - At VTUNE 2.4 V in lock the spur reads -89.30 dBc from the pump
+       current and -89.58 dBc from the VTUNE ripple, while the model's
+       code-16 spur there is -96.29 dBc.
+     - moderate
+     - none yet. The model takes its edge profiles from a cycle at zero
+       error, while the loop at 2.4 V sits 46 ps from it, so that the
+       start edges of the two pairs no longer coincide. The model's spur
+       at 2.4 V and +3 % reads -94.2 dBc at tt and -90.9 dBc at ss, the
+       worst of all cases. Both would stay below the stretch row's
+       -80 dBc if they read 7 dB low as well. Neither case has been run
+       in a loop.
+     - ``make lock-ends`` at tt (23 December 2026), not covered in CI.

@@ -36,8 +36,8 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit e93baaf on
-23 December 2026 (``bash .ci/run``, 104 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit bb790be on
+23 December 2026 (``bash .ci/run``, 50 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
 reports as schematic. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and
@@ -50,30 +50,28 @@ over mismatch samples gives the worst of its 30 samples. The datasheet
 | trim residual (%)                               | at most 1      | 0.36    | 0.46    | 0.41    | met     |
 | net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.37    | 0.34    | 0.38    | met     |
 | the same, each sample after its trim (%)        | at most 3      |         | 0.58    |         | met     |
-| average gain (nA/ps)                            | 77.52 to 85.64 | 78.38   | 78.74   | 78.78   | met     |
-| local slope, reference leading (%)              | at most 10     | 1.99    | 0.33    | 8.67    | met     |
-| local slope, reference lagging (%)              | at most 10     | 0.46    | 2.79    | 2.15    | met     |
+| average gain (nA/ps)                            | 77.52 to 85.64 | 79.18   | 79.80   | 79.76   | met     |
+| local slope, reference leading (%)              | at most 10     | 1.11    | 0.16    | 8.19    | met     |
+| local slope, reference lagging (%)              | at most 10     | 1.28    | 2.04    | 1.51    | met     |
 | charge-pump noise floor (dBc/Hz)                | at most -110   | -112.02 | -112.25 | -111.85 | met     |
 | buffer phase margin (degrees)                   | at least 60    | 68.60   | 69.61   | 63.07   | met     |
 | buffer offset after trim (mV)                   | at most 10     | 7.92    | 7.52    | 8.23    | met     |
-| reference spur, model (dBc)                     | at most -75    | -92.4   | -89.2   | -95.1   | met     |
-| model against the transistor curve (uA)         | at most 2      | 0.30    | 0.29    | 0.38    | met     |
+| reference spur, model (dBc)                     | at most -75    | -93.2   | -90.9   | -94.8   | met     |
+| largest edge-charge doublet, model (fC)         | at most 50     | 24.9    | 29.6    | 23.3    | met     |
+| model against the transistor curve (uA)         | at most 2      | 0.29    | 0.28    | 0.36    | met     |
 | supply current (mA)                             | at most 4.5    | 2.60    |         |         | met     |
 | peak phase error in lock (ps)                   | at most 50     | 8.65    | 10.25   | 8.45    | met     |
 | acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.89    |         |         | met     |
 | startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
 | net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
-Every row of
-the specification was met in that run, and so were the project rows, the
-goals that compare the model's code-16 spur and static offset with the
-lock and gain benches, and the three planted faults. That run ended in
-SIGNOFF FAIL only because signoff/pending still held the buffer-offset row
-of an earlier design, which the compensation devices of section 1.8 of the
-design notes brought to 8.23 mV. With the row removed, signoff/pending is
-empty, and the clean-clone CI run of commit 859cb3f (23 December 2026,
-97 minutes on eight cores) gave every figure of the table unchanged and
-ended in SIGNOFF PASS for all three configurations, with exit 0.
+Every row of the specification was met in that run, and so were the
+project rows, the nine goals that compare the model's code-16 spur and
+static offset with the lock and gain benches and those two benches with
+each other, and the three planted faults. All three configurations ended
+in SIGNOFF PASS, signoff/pending is empty, and CI exited 0. The edge-charge
+doublet row holds the charge that the two steering pairs leave uncancelled
+to the 50 fC of the spur budget (architecture, section 4.5).
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -129,15 +127,19 @@ The tests of the production trim and of the bench measurements::
 (acquire, lock, model, gain, trim, range, startup, settle, noise, supply,
 stability), and ``make signoff`` runs the whole sign-off. ``make
 model-check`` runs the model bench with three settling and two measured
-cycles a phase on its transistor curve, and ``make datasheet RUN=... NOTE=...``
-draws the datasheet's plots from the folders of a sign-off run.
+cycles a phase on its transistor curve, ``make lock-ends`` runs the lock
+bench at typical with the VCO centred at VTUNE 0.6 and 2.4 V, and ``make
+datasheet RUN=... NOTE=...`` draws the datasheet's plots from the folders
+of a sign-off run.
 
 The model bench (``benches/model_bench.py``) simulates block runs at each
 corner with cpout held at 0.6, 1.5 and 2.4 V: a cycle at zero phase error
 and cycles with UP or DOWN leading by 2 ns, then test-mode .noise. From
-them ``pilotpump/model.py`` takes the pump currents, the on-time, the width
-difference, the edge charges and S_i, and predicts the spur at the worst
-residual, the code-16 spur, the static phase offset and the in-band floor.
+them ``pilotpump/model.py`` takes the pump currents, the on-time and the
+width difference, timed where each output switch's gate crosses half the
+supply, the edge charges and S_i. It predicts the spur at the worst
+residual, the code-16 spur, the static phase offset, the largest
+edge-charge doublet and the in-band floor.
 It then compares the model with the transistors' average current at ten
 phase errors from -500 to +500 ps.
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
@@ -171,18 +173,47 @@ extraction. CI runs every configuration under ``signoff/``.
 6 Simulation time
 -----------------
 
-Each bench run is one ngspice thread. The clean-clone CI run of commit
-e93baaf took 104 minutes on eight cores and 637 minutes of CPU, and that
-of commit 859cb3f 97 minutes and 582 minutes of CPU, against the 30
-minutes that CI aims at and 31 minutes for commit 09d5dc2. The
-model bench took 1004, 1149 and 950 s of ngspice CPU at tt, ss and ff, and
-the planted fault compensation_gate reruns it at every corner. The lock
-bench at tt took 13 minutes alone in the run of 09d5dc2 and 28 minutes
-beside seven other runs on 23 December 2026, so its run, the acquire run
-and the model bench may take 45 minutes each. A longer run of the model
-bench (``make model-check``) passed signoff's 30 minute limit on a loaded
-machine and gave no figure. Cutting the run time, for example by giving
-the planted fault only the block runs, is still to be done.
+Each bench run is one ngspice thread. The table below gives the run time of
+each bench of ``signoff/pilotpump.toml``, summed over its corners and
+samples, in the clean-clone CI run of commit bb790be on 23 December 2026,
+with eight runs on eight cores. A run's time is taken from the times of the
+files in its folder, from its first file to its last.
+
+| Bench     | Runs | Run time (min) | Longest run (min) |
+|-----------|------|----------------|-------------------|
+| trim      | 90   | 117.3          | 6.0               |
+| lock      | 3    | 40.9           | 14.1              |
+| gain      | 3    | 28.3           | 10.1              |
+| model     | 3    | 24.7           | 9.1               |
+| noise     | 4    | 20.1           | 5.8               |
+| acquire   | 1    | 10.5           | 10.5              |
+| supply    | 1    | 7.4            | 7.4               |
+| stability | 3    | 6.7            | 2.6               |
+| startup   | 3    | 2.7            | 0.9               |
+| range     | 4    | 2.4            | 0.7               |
+| settle    | 3    | 1.2            | 0.4               |
+| all       | 118  | 262.1          |                   |
+
+The whole CI run took 50 minutes, against the 30 minutes that CI aims at.
+Of these the spec check of ``signoff/pilotpump.toml`` took 37.7 minutes
+and its planted faults 9.8 minutes, most of them the model bench at three
+corners for compensation_gate. The model bench took 492, 541 and 438 s of
+ngspice CPU at tt, ss and ff. signoff starts the runs in the order of the
+specification's rows, so the lock bench, the longest run, starts only
+after the 90 trim runs and the gain, noise, stability, model and supply
+runs, 21 to 24 minutes into the spec check, and its last run ends it. The
+trim runs at ss spend most of their time in the tester's cold starts at
+-40 C, about 10 s each and several a sample, which the second way of
+reaching each point needs. Cutting the CI time to 30 minutes needs the
+trim runs or the lock bench shortened, and is still to be done.
+
+``make model-check`` took 697 s of CPU at tt and moved no curve point by
+more than 0.011 uA (design notes, section 2.9).
+
+The CI runs of commits e93baaf and 859cb3f took 104 and 97 minutes while
+other long runs shared the machine, and the model bench took 950 to 1149 s
+of CPU a corner in them. A signoff run of commit 3555827 on the same day,
+beside up to four other runs, took 51 minutes.
 
 7 Layout
 --------
