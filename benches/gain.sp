@@ -21,7 +21,7 @@ xfilter  pump   zero  tune  customer_filter
 * Start the filter where a steady phase error holds it, with the pump node
 * R2 times the nominal average current above the zero node, so that the
 * average is not read during the filter's 30 ns climb from a flat start.
-.param settled = {1.5+phase*400u/tref*5k}
+.param settled = {1.5+phase*icp/tref*r2}
 .ic v(pump)={settled} v(zero)=1.5 v(tune)={settled}
 
 * ----------------------------------------------------------------------------

@@ -9,6 +9,8 @@
 .param kvco     = 400meg
 .param ndiv     = 64
 .param vtune0   = 1.5
+.param icp      = 400u       $ pump current, 8 x iref
+.param r2       = 5k
 .param edge     = 100p
 
 * ----------------------------------------------------------------------------
@@ -16,7 +18,7 @@
 * ----------------------------------------------------------------------------
 .subckt customer_filter pump zero tune
 c1   pump  0     6p
-r2   pump  zero  5k
+r2   pump  zero  {r2}
 c2   zero  0     60p
 r3   pump  tune  3k
 c3   tune  0     5p
