@@ -1008,11 +1008,11 @@ the README's results, and the -111 dBc/Hz aim stays open.
   Below about -100 dBc the spur rests on a few fC placed within 20 ps,
   which the two timings place differently, and the spur goal's floor
   (architecture, section 5.3) takes that in.
-- The planted fault compensation_gate was aimed at the ref_spur row. It
-  read -74.87, -74.20 and -75.14 dBc at tt, ss and ff with the pairs
-  timed at their gate lines' crossing, and -75.89 and -75.49 dBc at tt
-  and ss with the pairs timed at the gates, where it would no longer be
-  caught. The fault now fails the edge_doublet row, which holds the
+- The planted fault compensation_gate was aimed at the ref_spur row. In
+  signoff sim runs of a faulted copy on 23 December 2026 it read -74.87,
+  -74.20 and -75.14 dBc at tt, ss and ff with the pairs timed at their
+  gate lines' crossing, and -75.89 and -75.49 dBc at tt and ss with the
+  pairs timed at the gates, where it would no longer be caught. The fault now fails the edge_doublet row, which holds the
   model's largest doublet to the 50 fC of the spur budget (architecture,
   section 4.5). In the CI run of commit bb790be it read 155.9 to
   163.6 fC over the corners, against 23.3 to 29.6 fC for the design.
@@ -1149,7 +1149,8 @@ intercept of -9.65 ps. The leading row now has 0.72 % of margin at this
 crossing, against 1.81 % at the fast corner in the CI run of that commit
 (8.19 %). The compensation devices load the up and dnb drivers, which
 raised the leading local slope at ff from 6.07 to 8.67 % (section 1.8),
-and the cold crossing moved with it. The row is still met there, so it
+and the cold crossing most likely moved for the same reason, which was
+not traced. The row is still met there, so it
 did not become a project row, and it is the closest margin of the design.
 
 3.2 Mismatch
