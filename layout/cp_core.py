@@ -188,7 +188,7 @@ def gate_lines(ys, finger, offset):
 pcasdiode = Mos("pmosHV", -1.34, 0, 6.5, 2, 1)
 uprefcas = Mos("pmosHV", -7.9, 0, 40, 0.45, 2)
 upcas = Mos("pmosHV", 3.4, 0, 320, 0.45, 16)
-upswitch = Mos("pmosHV", 17.6, 0, 120, 0.45, 12)
+upswitch = Mos("pmosHV", 17.6, 0, 60, 0.45, 12)
 
 pcas_line = line(-46.5, 21.0, upcas.x2, 21.6)
 pcasdiode.strap([0], 0.2, 3.0, -3.0, 3.0)
@@ -204,7 +204,7 @@ bar = upcas.bar(0, 15)
 for index in (3, 7, 11, 15):
     upcas.riser(upcas.columns[index], bar, pcas_line)
 upcas.strap(range(0, 17, 2), 3.6, 8.0)
-upcas.strap(range(1, 17, 2), 0.2, 3.0, upcas.x1, upswitch.x2)
+upcas.strap(range(1, 17, 2), 0.2, 3.0)
 
 # Pairs alternate output and dummy; output gates (upb) from the top bar,
 # dummy gates (up) from the bottom bar
@@ -214,9 +214,9 @@ for pair in range(6):
     side = "top" if pair % 2 == 0 else "bottom"
     upswitch.riser(upswitch.columns[2 * pair + 1], upswitch.bar(2 * pair, 2 * pair + 1, side),
                   upb_line if side == "top" else up_line)
-upswitch.strap(range(0, 13, 2), 0.2, 3.0)
-upswitch.strap([1, 5, 9], 3.6, 6.4)
-upswitch.strap([3, 7, 11], 7.0, 9.8)
+upswitch.strap(range(0, 13, 2), 0.2, 1.4, upcas.x1)
+upswitch.strap([1, 5, 9], 1.8, 3.0)
+upswitch.strap([3, 7, 11], 3.4, 4.8)
 
 # ============================================================================
 # DOWN stack: cascode diode, reference cascode, cascode, steering pair
@@ -226,7 +226,7 @@ y = STACK_DOWN
 ncasdiode = Mos("nmosHV", -1.34, y, 2.5, 2, 1)
 dnrefcas = Mos("nmosHV", -7.5, y, 20, 0.45, 1)
 dncas = Mos("nmosHV", 9.6, y, 160, 0.45, 8)
-dnswitch = Mos("nmosHV", 17.3, y, 40, 0.45, 4)
+dnswitch = Mos("nmosHV", 17.3, y, 20, 0.45, 4)
 
 ncas_line = line(-46.5, y + 21.0, dncas.x2, y + 21.6)
 ncasdiode.strap([0], y + 0.2, y + 2.3, -3.0, 3.0)
@@ -242,15 +242,15 @@ bar = dncas.bar(0, 7)
 for index in (1, 5):
     dncas.riser(dncas.columns[index], bar, ncas_line)
 dncas.strap(range(0, 9, 2), y + 3.6, y + 8.0)
-dncas.strap(range(1, 9, 2), y + 0.2, y + 3.0, dncas.x1, dnswitch.x2)
+dncas.strap(range(1, 9, 2), y + 0.2, y + 3.0)
 
 dn_line = line(dnswitch.x1, y + 11.0, dnswitch.x2, y + 11.6)
 dnb_line = line(dnswitch.x1, y - 1.6, dnswitch.x2, y - 1.0)
 dnswitch.riser(dnswitch.columns[1], dnswitch.bar(0, 1, "top"), dn_line)
 dnswitch.riser(dnswitch.columns[3], dnswitch.bar(2, 3, "bottom"), dnb_line)
-dnswitch.strap([0, 2, 4], y + 0.2, y + 3.0)
-dnswitch.strap([1], y + 3.6, y + 6.4, dnswitch.x1, 22.0)
-dnswitch.strap([3], y + 7.0, y + 9.8, dnswitch.x1, 22.0)
+dnswitch.strap([0, 2, 4], y + 0.2, y + 1.4, dncas.x1)
+dnswitch.strap([1], y + 1.8, y + 3.0, dnswitch.x1, 22.0)
+dnswitch.strap([3], y + 3.4, y + 4.8, dnswitch.x1, 22.0)
 
 # ============================================================================
 # Charge compensation
@@ -258,16 +258,16 @@ dnswitch.strap([3], y + 7.0, y + 9.8, dnswitch.x1, 22.0)
 
 # Each device is half its output switch, with drain and source on cpout.
 # Driven from the opposite input, it takes back that switch's channel charge.
-upcomp = Mos("pmosHV", upswitch.x2 + 0.62, 0, 30, 0.45, 3)
-dncomp = Mos("nmosHV", dnswitch.x2 + 0.62, STACK_DOWN, 10, 0.45, 1)
+upcomp = Mos("pmosHV", upswitch.x2 + 0.62, 0, 15, 0.45, 3)
+dncomp = Mos("nmosHV", dnswitch.x2 + 0.62, STACK_DOWN, 5, 0.45, 1)
 
 line(upswitch.x2, up_line[0], upcomp.x2, up_line[1])
 upcomp.riser(upcomp.columns[1], upcomp.bar(0, 2, "bottom"), up_line)
-upcomp.strap(range(4), 3.6, 6.4, upswitch.x1)
+upcomp.strap(range(4), 1.8, 3.0, upswitch.x1)
 
 line(dnswitch.x2, dnb_line[0], dncomp.x2, dnb_line[1])
 dncomp.riser(sum(dncomp.gates[0]) / 2, dncomp.bar(0, 0, "bottom"), dnb_line)
-dncomp.strap([0, 1], STACK_DOWN + 3.6, STACK_DOWN + 6.4, dnswitch.x1)
+dncomp.strap([0, 1], STACK_DOWN + 1.8, STACK_DOWN + 3.0, dnswitch.x1)
 
 # ============================================================================
 # Taps
@@ -304,8 +304,8 @@ trunk(-8.2, -7.2, DOWN_Y[0] + 27.2, y + 19.8, gate_lines(DOWN_Y, 25, 2.2) + [(y 
 trunk(3.6, 4.6, DOWN_Y[0] + 26.0, DOWN_Y[-1] + 26.6, gate_lines(DOWN_Y, 25, 1.0))
 
 # Output and dummy join the UP and DOWN steering pairs
-trunk(18.0, 19.4, y + 3.6, 6.4, [(y + 3.6, y + 6.4), (3.6, 6.4)])
-trunk(20.2, 21.6, y + 7.0, 9.8, [(y + 7.0, y + 9.8), (7.0, 9.8)])
+trunk(18.0, 19.4, y + 1.8, 3.0, [(y + 1.8, y + 3.0), (1.8, 3.0)])
+trunk(20.2, 21.6, y + 3.4, 4.8, [(y + 3.4, y + 4.8), (3.4, 4.8)])
 
 # ============================================================================
 # Cascode-bias decoupling

@@ -31,9 +31,9 @@ xupcas      uptail pcas   upmid vdda  sg13_hv_pmos  w=320u l=0.45u ng=16 ; short
 * ----------------------------------------------------------------------------
 * UP steering pair
 * ----------------------------------------------------------------------------
-xupout      cpout  upb  uptail  vdda  sg13_hv_pmos  w=60u l=0.45u ng=6  ; triode, under 70 mV at 400 uA
-xupdummy    dummy  up   uptail  vdda  sg13_hv_pmos  w=60u l=0.45u ng=6  ; equal to xupout
-xupcomp     cpout  up   cpout   vdda  sg13_hv_pmos  w=30u l=0.45u ng=3  ; half of xupout, takes back its channel charge
+xupout      cpout  upb  uptail  vdda  sg13_hv_pmos  w=30u l=0.45u ng=6  ; half the charge of 60 um, 110 mV at 2.4 V
+xupdummy    dummy  up   uptail  vdda  sg13_hv_pmos  w=30u l=0.45u ng=6  ; equal to xupout
+xupcomp     cpout  up   cpout   vdda  sg13_hv_pmos  w=15u l=0.45u ng=3  ; half of xupout, takes back its channel charge
 
 * ----------------------------------------------------------------------------
 * DOWN reference leg, from trim_dac
@@ -57,9 +57,9 @@ xdncas      dntail ncas   dnmid vss  sg13_hv_nmos  w=160u l=0.45u ng=8 ; short a
 * ----------------------------------------------------------------------------
 * DOWN steering pair
 * ----------------------------------------------------------------------------
-xdnout      cpout  dn   dntail  vss  sg13_hv_nmos  w=20u l=0.45u ng=2  ; triode, under 70 mV at 400 uA
-xdndummy    dummy  dnb  dntail  vss  sg13_hv_nmos  w=20u l=0.45u ng=2  ; equal to xdnout
-xdncomp     cpout  dnb  cpout   vss  sg13_hv_nmos  w=10u l=0.45u ng=1  ; half of xdnout, takes back its channel charge
+xdnout      cpout  dn   dntail  vss  sg13_hv_nmos  w=10u l=0.45u ng=2  ; half the charge of 20 um, 70 mV at 0.6 V
+xdndummy    dummy  dnb  dntail  vss  sg13_hv_nmos  w=10u l=0.45u ng=2  ; equal to xdnout
+xdncomp     cpout  dnb  cpout   vss  sg13_hv_nmos  w=5u  l=0.45u ng=1  ; half of xdnout, takes back its channel charge
 
 * ----------------------------------------------------------------------------
 * Cascode biases

@@ -26,7 +26,7 @@ xmp_rxr_div       div_r       div         vddd        vddd  sg13_hv_pmos w=3.6u 
 * the delay node, so the set stack is already off when reset rises.
 xmp_set_arm_up    stack_up    arm_up      vddd        vddd  sg13_hv_pmos w=20u    l=0.45u  $ stiff state node, width
 xmp_set_clk_up    state_up    ref_b       stack_up    vddd  sg13_hv_pmos w=20u    l=0.45u  $ independent of phase error
-xmn_clear_up      state_up    reset       vss         vss   sg13_hv_nmos w=14u    l=0.45u  $ fast clear of the state node
+xmn_clear_up      state_up    reset       vss         vss   sg13_hv_nmos w=17u    l=0.45u  $ ends UP early, offset near zero
 xmp_test_up       state_up    test_b      vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ static set in test mode
 xmn_state_up      state_up_b  state_up    vss         vss   sg13_hv_nmos w=6u     l=0.45u  $ settles before the next edge
 xmp_state_up      state_up_b  state_up    vddd        vddd  sg13_hv_pmos w=14.4u  l=0.45u  $ balanced with the nmos
@@ -53,7 +53,7 @@ xmp_arm_keep_up   arm_up      arm_up_b    vddd        vddd  sg13_hv_pmos w=0.5u 
 * ----------------------------------------------------------------------------
 xmp_set_arm_dn    stack_dn    arm_dn      vddd        vddd  sg13_hv_pmos w=20u    l=0.45u  $ same as UP
 xmp_set_clk_dn    state_dn    div_b       stack_dn    vddd  sg13_hv_pmos w=20u    l=0.45u  $ same as UP
-xmn_clear_dn      state_dn    reset       vss         vss   sg13_hv_nmos w=14u    l=0.45u  $ same as UP
+xmn_clear_dn      state_dn    reset       vss         vss   sg13_hv_nmos w=14u    l=0.45u  $ fast clear of the state node
 xmp_test_dn       state_dn    test_b      vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ same as UP
 xmn_state_dn      state_dn_b  state_dn    vss         vss   sg13_hv_nmos w=6u     l=0.45u  $ same as UP
 xmp_state_dn      state_dn_b  state_dn    vddd        vddd  sg13_hv_pmos w=14.4u  l=0.45u  $ same as UP
@@ -89,7 +89,7 @@ xmn_reset_test    reset_n3    test_b      vss         vss   sg13_hv_nmos w=24u  
 xmp_reset_up      reset_gate  rstate_up   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_dn      reset_gate  rstate_dn   vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
 xmp_reset_test    reset_gate  test_b      vddd        vddd  sg13_hv_pmos w=1u     l=0.45u  $ release edge not critical
-xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=3.5u   b=0 $ about 2.0 kohm, sets t_on
+xr_delay          reset_gate  reset_delay vss         rppd               w=0.5u   l=3.3u   b=0 $ about 1.9 kohm, sets t_on
 xmn_reset_drv     reset       reset_delay vss         vss   sg13_hv_nmos w=7u     l=0.45u  $ input is the delay capacitance
 xmp_reset_drv     reset       reset_delay vddd        vddd  sg13_hv_pmos w=16.8u  l=0.45u  $ drives all four clear devices
 
@@ -130,8 +130,8 @@ xmp_drv_up        up          up_pre      vddd        vddd  sg13_hv_pmos w=8.2u 
 * high.
 xmn_split_dn      dnb_pre     state_dn_b  vss         vss   sg13_hv_nmos w=4.5u   l=0.45u  $ same as UP
 xmp_split_dn      dnb_pre     state_dn_b  vddd        vddd  sg13_hv_pmos w=12.7u  l=0.45u  $ same as UP
-xmn_pass_dn       dn_pre      vddd        state_dn_b  vss   sg13_hv_nmos w=1.5u   l=0.45u  $ later DOWN start, width
-xmp_pass_dn       dn_pre      vss         state_dn_b  vddd  sg13_hv_pmos w=5.5u   l=0.45u  $ earlier DOWN end, with UP
+xmn_pass_dn       dn_pre      vddd        state_dn_b  vss   sg13_hv_nmos w=2.1u   l=0.45u  $ DOWN gate edges, offset
+xmp_pass_dn       dn_pre      vss         state_dn_b  vddd  sg13_hv_pmos w=3.7u   l=0.45u  $ at VTUNE 0.6 V
 xmn_drv_dn        dn          dn_pre      vss         vss   sg13_hv_nmos w=2.9u   l=0.45u  $ 42 fF gate, width with UP
 xmp_drv_dn        dn          dn_pre      vddd        vddd  sg13_hv_pmos w=8u     l=0.45u  $ softer edge, less lag slope
 xmn_drv_dnb       dnb         dnb_pre     vss         vss   sg13_hv_nmos w=2.3u   l=0.45u  $ slow fall, crossing high
