@@ -6,7 +6,7 @@ CONFIG  := signoff/pilotpump.toml
 CORNER  ?= tt_3v3_27c
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := acquire lock model gain trim range startup settle noise supply stability
+BENCHES := acquire lock model edges gain trim range startup settle noise supply stability
 
 .PHONY: all demo test signoff venv layout crossings mismatch model-check lock-ends datasheet $(BENCHES)
 
@@ -75,15 +75,32 @@ mismatch: layout
 	signoff sim $(CONFIG) trim --corner ss_3v0_m40c --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/trim_seed_2
 
 # The model bench's transistor curve takes one settling and one measured
-# cycle at each phase error. This run takes three and two, for the record.
+# cycle at each phase error, and no settling cycle within 20 ps of the
+# phase before. This run takes three and two, for the record.
 model-check: layout
 	MODEL_CURVE_SETTLE=3 MODEL_CURVE_MEASURED=2 signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_check
 
 # The lock bench with the VCO centred at the ends of the VTUNE range, where
-# the edge charges that the pairs leave differ most. signoff sets vtune0
-# after the deck's own value, and the bench starts 100 mV above it.
+# the edge charges that the pairs leave differ most, at every corner.
+# signoff sets vtune0 after the deck's own value, and the bench starts
+# 100 mV above it.
+CORNERS ?= tt_3v3_27c,ss_3v0_m40c,ff_3v6_85c
+
 lock-ends: layout
-	signoff sim $(CONFIG) lock --corner $(CORNER) --at vtune0=0.6,2.4 -j 2 --out build/lock_ends
+	signoff sim $(CONFIG) lock --corner $(CORNERS) --at vtune0=0.6,2.4 -j $(JOBS) --out build/lock_ends
+
+# The same runs at the trim code whose residual the model bench finds
+# worst at each end, beside the model's spur there. MODEL_RUN names a
+# folder of model bench runs, one for each corner; without it the model
+# bench runs first. signoff sets code after the fixture's own value, and
+# the script checks that the deck carries it. A lock run takes about
+# 15 CPU minutes.
+MODEL_RUN ?=
+ENDS      ?= 600,2400
+
+.PHONY: lock-worst
+lock-worst: layout
+	python3 tools/lock_worst.py --corners $(CORNERS) --ends $(ENDS) $(if $(MODEL_RUN),--model $(MODEL_RUN)) --jobs $(JOBS) --out build/lock_worst
 
 # Datasheet plots from the folders of a sign-off run (RUN) and its name (NOTE)
 RUN  ?= build/signoff

@@ -48,6 +48,11 @@ iinject  0      inn    dc 0 ac 0
 let supply = @vdda[dc]
 set high = "$&supply"
 set worst = 1000
+
+* Keep the operating point that each ac solves and read the offset from it:
+* a separate op solved the same point again, and without it the run takes a
+* third less time with every figure unchanged.
+option keepopinfo
 foreach millivolts 600 1500 2400
   foreach load 0 1 2
 
@@ -76,15 +81,13 @@ foreach millivolts 600 1500 2400
     let vt = $millivolts/1000
     alter vtune dc = $&vt
 
-    op
-    let offset = (v(dummy)-v(cpout))*1e3
-    echo "offset_mv_$tag = $&offset"
-
-    * plots are op1, ac1 and ac2, because every pass ends with destroy all
+    * plots are op1, ac1, op2 and ac2, because every pass ends with destroy all
     alter vinject ac = 1
     alter iinject ac = 0
     ac dec 20 1k 10g
     let tv = -v(dummy)/v(inn)
+    let offset = (op1.v(dummy)-op1.v(cpout))*1e3
+    echo "offset_mv_$tag = $&offset"
     alter vinject ac = 0
     alter iinject ac = 1
     ac dec 20 1k 10g

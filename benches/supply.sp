@@ -22,7 +22,9 @@ save i(vdda) i(vddd)
 let tref = 1/203.90625e6
 let start = 5*tref
 let stop = 15*tref
-tran 2p $&stop
+* Cap the step at 20 ps: on the extracted core at tt the mean supply current
+* read 0.012 % above a 2 ps cap in a quarter of the time.
+tran 2p $&stop 0 20p
 meas tran analog avg i(vdda) from=$&start to=$&stop
 meas tran digital avg i(vddd) from=$&start to=$&stop
 let idd = -(analog+digital)*1e3

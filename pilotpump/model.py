@@ -101,18 +101,22 @@ class Loop:
 class Pump:
     """Charge pump and phase detector as the block runs see them, at one VTUNE.
 
-    The edge profiles hold what the switching moves into cpout beyond the
+    Gate timing and edge profiles come from one cycle, read at the phase
+    error phase_s: zero for the curve, the static offset for the spur. The
+    edge profiles hold what the switching moves into cpout beyond the
     ideal steps at the gate crossings, positive out of the macro, as
     (time, charge) pairs: the start's from UP's crossing, the reset's from
-    the reset crossing. They are read with both pairs switching together,
-    as in lock."""
+    UP's end. They are read with both pairs switching together, as in
+    lock."""
     up_a: float
     down_a: float
-    on_time_s: float                # mean of both widths at zero error
-    width_difference_s: float       # UP width less DOWN width at zero error
+    on_time_s: float                # mean of both widths
+    width_difference_s: float       # UP width less DOWN width
     start_profile: tuple = ()
     reset_profile: tuple = ()
     noise_a2_hz: float = 0.0        # S_i, net current in test mode
+    end_difference_s: float = 0.0   # DOWN's end less UP's end
+    phase_s: float = 0.0            # phase error of the cycle read
 
     def __post_init__(self):
         for name, value in vars(self).items():
@@ -128,12 +132,28 @@ class Pump:
             raise ModelError(f"on-time {self.on_time_s} s lies outside half a reference cycle")
         if abs(self.width_difference_s) >= 2 * self.on_time_s:
             raise ModelError(f"width difference {self.width_difference_s} s exceeds the on-time")
+        if abs(self.end_difference_s) >= self.on_time_s:
+            raise ModelError(f"end difference {self.end_difference_s} s exceeds the on-time")
+        if abs(self.phase_s) >= TREF_S / 2:
+            raise ModelError(f"read phase {self.phase_s} s lies outside half a reference cycle")
+        if self.up_after_later_s <= 0:
+            raise ModelError(f"end difference {self.end_difference_s} s leaves UP no time after the later start")
         if self.noise_a2_hz < 0:
             raise ModelError(f"noise density {self.noise_a2_hz} A^2/Hz is negative")
 
     def with_residual(self, residual, icp=ICP_A):
         """Same pump with DOWN set so that UP less DOWN is residual x Icp."""
         return replace(self, down_a=self.up_a - residual * icp)
+
+    @property
+    def read_lead_s(self):
+        """UP's lead at the gates in the cycle read."""
+        return self.width_difference_s + self.end_difference_s
+
+    @property
+    def up_after_later_s(self):
+        """UP's end after the later of the two starts."""
+        return self.on_time_s + self.width_difference_s / 2 - max(0.0, self.read_lead_s)
 
     @property
     def start_charge_c(self):
@@ -185,16 +205,17 @@ class Cycle:
 def cycle(pump, phase_error_s):
     """One cycle at a phase error, reference leading positive.
 
-    UP leads at the gates by x = phase + width difference. The reset follows
-    the later start, so the later pair's width is t_on - |dw| / 2 and both
-    end together. The start profile stays with UP's start, which is where
-    it was read, and is only a few picoseconds from DOWN's in lock."""
-    lead = phase_error_s + pump.width_difference_s
-    shortest = pump.on_time_s - abs(pump.width_difference_s) / 2
-    end = max(0.0, lead) + shortest
+    UP starts at zero and DOWN at UP's lead x, which moves with the phase
+    error from its value in the cycle read. The reset follows the later
+    start, so UP ends a fixed time after it and DOWN the end difference
+    after UP. The start profile stays with UP's start and the reset
+    profile with UP's end, which is where they were read."""
+    lead = phase_error_s - pump.phase_s + pump.read_lead_s
+    up_end = max(0.0, lead) + pump.up_after_later_s
+    down_end = up_end + pump.end_difference_s
     edges = tuple((time, charge) for time, charge in pump.start_profile) \
-        + tuple((end + time, charge) for time, charge in pump.reset_profile)
-    return Cycle(pump.up_a, pump.down_a, (0.0, end), (lead, end), edges)
+        + tuple((up_end + time, charge) for time, charge in pump.reset_profile)
+    return Cycle(pump.up_a, pump.down_a, (0.0, up_end), (lead, down_end), edges)
 
 
 def average_current_a(pump, phase_error_s, fref=FREF_HZ):
@@ -204,12 +225,13 @@ def average_current_a(pump, phase_error_s, fref=FREF_HZ):
 def static_offset_s(pump):
     """Phase error at which the cycle's net charge is zero.
 
-    Net charge is (Iup - Idn) w + q + Iup x for x >= 0 and Idn x below, with
-    w the later pair's width, q the edge charge and x UP's lead."""
-    shortest = pump.on_time_s - abs(pump.width_difference_s) / 2
-    standing = (pump.up_a - pump.down_a) * shortest + pump.edge_charge_c
+    Net charge is (Iup - Idn) w - Idn e + q + Iup x for x >= 0 and Idn x
+    below, with w UP's end after the later start, e DOWN's end after UP's,
+    q the edge charge and x UP's lead."""
+    standing = (pump.up_a - pump.down_a) * pump.up_after_later_s \
+        - pump.down_a * pump.end_difference_s + pump.edge_charge_c
     lead = -standing / (pump.up_a if standing <= 0 else pump.down_a)
-    return lead - pump.width_difference_s
+    return lead - pump.read_lead_s + pump.phase_s
 
 
 def spur_dbc(pump, loop=Loop()):
