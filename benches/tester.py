@@ -28,6 +28,14 @@ START_OFFSETS = (0.5, -0.5, 1.5, -1.5, 4.0, -4.0)
 # of the corner, and the last point read would be 80.2 C for 85 C.
 FINE_STEP = 5.0
 
+# The second way starts hot. From the tester's solution at 3.0 V, starts
+# from -40 to 85 C took 5 to 13 s of gmin stepping, or failed, and starts
+# at 110 and 135 C about 1 s. At 112 C leakage holds pgate 28 uV from its
+# raw gate, past SETTLED_V, so a solution kept at the tester's condition
+# is taken at 87 C.
+FINE_HOT_C      = 110.0
+FINE_ROOT_STEPS = 12
+
 # The gate filters and the power-on delay carry only leakage at DC, a few uV
 # at 85 C. A point with more across them is false: a cold start can end
 # there and stay, and so can ngspice's transient fallback, which runs 10 us
@@ -112,8 +120,35 @@ def spiceinit():
 # ----------------------------------------------------------------------------
 # Session
 # ----------------------------------------------------------------------------
+class Deck:
+    """One copy of the tester deck, its guesses and what is set on it.
+
+    ic holds the point it was started from as .ic lines, for a transient
+    deck of the same code, and ic_code that code."""
+
+    def __init__(self, vdd, lines):
+        self.vdd = vdd
+        self.lines = lines
+        self.ic = []
+        self.ic_code = None
+        self.supply = vdd
+        self.pins = None
+        self.vtune = TESTER_VTUNE
+        self.dirty = False
+
+
 class Session:
-    """ngspice in pipe mode, so that one mismatch sample serves every read."""
+    """ngspice in pipe mode, so that one mismatch sample serves every read.
+
+    Loading the deck costs as much as two reads, so decks stay loaded and
+    setcirc moves between them: a cold one at each supply, one kept at each
+    condition, and those that start the second way. The present supply,
+    code and VTUNE are set on a deck as it is taken up. A point that fails
+    or ends false leaves state behind that spoils the next analysis on the
+    same deck (at ss_3v0_m40c sample 20 a transient after a failed DC point
+    ended with pgate 3.1 mV off its raw gate), so such a deck is loaded
+    again before its next use, as is every deck after ngspice restarted.
+    Every transient runs on a deck of its own, loaded for it."""
 
     END = "@@end-of-command@@"
 
@@ -121,22 +156,30 @@ class Session:
         self.workdir = pathlib.Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(spiceinit())
-        self.deck = self.workdir / "tester.sp"
-        self.deck.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
-                                            netlist=os.environ["SIGNOFF_NETLIST"],
-                                            root=ROOT, vtune=TESTER_VTUNE))
+        self.fixture = self.workdir / "tester.sp"
+        self.fixture.write_text(FIXTURE.format(header=os.environ["SIGNOFF_HEADER"],
+                                               netlist=os.environ["SIGNOFF_NETLIST"],
+                                               root=ROOT, vtune=TESTER_VTUNE))
         self.vdd = None
         self.temp = None
         self.code = None
         self.vtune = TESTER_VTUNE
-        self.anchored = None
-        self.loaded = False
-        self.guesses = []
+        self.cold = {}              # supply -> deck with no kept guesses
+        self.kept = {}              # (vdd, temp) -> deck started from the first point there
+        self.roots = {}             # (vdd, temp) -> deck kept away from a point, or None
+        self.scaled = {}            # (condition, vdd) -> kept guesses scaled to vdd
+        self.transient = {}         # (vdd, temp, code) -> the tester's point as .ic lines
+        self.reads = {}             # (vdd, temp, code, vtune) -> first-way net current
         self.log = open(self.workdir / "tester.log", "w")
         self.started = time.monotonic()
+        self.start()
+
+    def start(self):
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.decks = []             # newest first, as setcirc counts them
+        self.deck = None
         self.run("set filetype=ascii")
 
     def run(self, command):
@@ -144,12 +187,14 @@ class Session:
         self.process.stdin.write(f"{command}\necho {self.END}\n")
         self.process.stdin.flush()
         lines = []
+        ended = True
         for line in self.process.stdout:
             if line.strip() == self.END:
+                ended = False
                 break
             self.log.write(line)
             lines.append(line.rstrip("\n"))
-        else:
+        if ended:
             raise SimulationError(f"ngspice ended during '{command}'")
         self.log.write(f"# {time.monotonic() - self.started:.1f} s\n")
         failures = [line for line in lines if FAILURE.search(line) and "-> " not in line]
@@ -167,20 +212,83 @@ class Session:
     def condition(self, vdd, temp):
         self.vdd = vdd
         self.temp = temp
-        self.release()
 
     def set_code(self, code):
         self.code = code
-        for pin, level in trim_levels(code, self.vdd).items():
-            self.run(f"alter v{pin} dc={level}")
+        self.apply()
 
     def set_vtune(self, vtune):
         self.vtune = vtune
-        self.run(f"alter vtune dc={vtune}")
+        self.apply()
 
     # ------------------------------------------------------------------------
-    # Starting guesses
+    # Decks
     # ------------------------------------------------------------------------
+    def load(self, lines):
+        """A new deck at this supply with these guesses, in use."""
+        deck = Deck(self.vdd, lines)
+        self.use(deck)
+        return deck
+
+    def use(self, deck):
+        """Make deck the circuit of the next analysis."""
+        if deck.dirty:
+            self.drop(deck)
+            deck.dirty = False
+        if deck not in self.decks:
+            (self.workdir / "condition.sp").write_text(f".param vdd={deck.vdd}\n")
+            (self.workdir / "anchor.sp").write_text("".join(line + "\n" for line in deck.lines))
+            self.run(f"source {self.fixture.name}")
+            self.decks.insert(0, deck)
+            self.deck = deck
+            deck.supply, deck.pins, deck.vtune = deck.vdd, None, TESTER_VTUNE
+            self.run(f"option temp={TESTER_TEMP}")
+        elif deck is not self.deck:
+            self.select(deck)
+        self.apply()
+
+    def select(self, deck):
+        for line in self.run(f"setcirc {self.decks.index(deck) + 1}"):
+            if "no such circuit" in line:
+                raise SimulationError(f"setcirc: {line.strip()}")
+        self.deck = deck
+
+    def drop(self, deck):
+        if deck in self.decks:
+            self.select(deck)
+            self.run("remcirc")
+            self.decks.remove(deck)
+            self.deck = None
+
+    def apply(self):
+        """Set the present supply, code and VTUNE on the deck in use.
+
+        A deck may serve another supply than the one it was loaded at. The
+        supplies' time functions are set as well, because ngspice's
+        transient fallback of an operating point starts from them."""
+        deck = self.deck
+        if deck is None or self.vdd is None:
+            return
+        if deck.supply != self.vdd:
+            for source in ("vdda", "vddd"):
+                self.run(f"alter {source} dc={self.vdd}")
+                self.run(f"alter @{source}[pwl] = [ 0 {self.vdd} 1n {self.vdd} ]")
+            self.run(f"alter vtest dc={self.vdd}")
+            deck.supply = self.vdd
+        if self.code is not None and deck.pins != (self.vdd, self.code):
+            for pin, level in trim_levels(self.code, self.vdd).items():
+                self.run(f"alter v{pin} dc={level}")
+            deck.pins = (self.vdd, self.code)
+        if deck.vtune != self.vtune:
+            self.run(f"alter vtune dc={self.vtune}")
+            deck.vtune = self.vtune
+
+    def cold_deck(self):
+        """Deck with no kept guesses at this supply, whose nodesets follow it."""
+        if self.vdd not in self.cold:
+            self.cold[self.vdd] = self.load([])
+        return self.cold[self.vdd]
+
     def anchor(self):
         """Keep the last point as the starting guess at this condition.
 
@@ -188,10 +296,22 @@ class Session:
         and some samples find no point from a cold start at -40 C. From a
         solution of the same condition a point converges in a few
         iterations."""
-        guesses = [f".nodeset {name}={value:.10g}" for name, value in self.solution()
-                   if not NOT_KEPT.search(name)]
-        self.reload(guesses)
-        self.anchored = (self.vdd, self.temp)
+        old = self.kept.pop((self.vdd, self.temp), None)
+        if old is not None:
+            self.drop(old)
+        self.kept[(self.vdd, self.temp)] = self.keep()
+
+        # the cold deck loads again if a later start is cold
+        self.drop(self.cold[self.vdd])
+
+    def keep(self):
+        """Deck started from the last point of the last analysis."""
+        solution = self.solution()
+        deck = self.load(kept_lines(solution))
+        if self.vtune == TESTER_VTUNE:
+            deck.ic = ic_lines(solution)
+            deck.ic_code = self.code
+        return deck
 
     def solution(self):
         """Node voltages at the last point of the last analysis."""
@@ -200,25 +320,9 @@ class Session:
         names, point = last_point(self.workdir / "anchor.raw")
         return [(name, value) for name, value in zip(names, point) if name.startswith("v(")]
 
-    def release(self):
-        """Start cold again, as the second way of reaching a point must."""
-        self.reload([])
-        self.anchored = None
-
-    def reload(self, guesses):
-        """Load the deck again with this supply and these guesses."""
-        self.guesses = guesses
-        (self.workdir / "condition.sp").write_text(f".param vdd={self.vdd}\n")
-        (self.workdir / "anchor.sp").write_text("".join(line + "\n" for line in guesses))
-        if self.loaded:
-            self.run("remcirc")
-        self.run(f"source {self.deck.name}")
-        self.loaded = True
-        self.run(f"option temp={TESTER_TEMP}")
-        if self.code is not None:
-            self.set_code(self.code)
-        self.set_vtune(self.vtune)
-
+    # ------------------------------------------------------------------------
+    # First way
+    # ------------------------------------------------------------------------
     def net_ua(self):
         """Net current at the operating point.
 
@@ -230,13 +334,18 @@ class Session:
         gate filters or power-on delay are not settled is false and is
         retried the same way. Later points at the condition start from the
         first one, and one that fails there starts cold and is kept in its
-        place."""
+        place. A point read once is not read again."""
+        key = (self.vdd, self.temp, self.code, self.vtune)
+        if key not in self.reads:
+            self.reads[key] = self.read()
+        return self.reads[key]
+
+    def read(self):
         kept_ua = self.net_ua_kept()
         if kept_ua is not None:
             return kept_ua
-        if self.anchored:
-            self.release()
         for offset in START_OFFSETS:
+            self.use(self.cold_deck())
             result = self.sweep(TESTER_TEMP + offset, 1)
             if result is None:
                 net_ua = 1e6 * self.point_value("i(vsense)")
@@ -245,34 +354,108 @@ class Session:
             failure = result
         raise failure
 
-    def net_ua_fine(self):
-        """Net current reached the second way, by steps of 5 C or less.
+    def net_ua_kept(self):
+        """Net current from the solution kept at this condition, or None."""
+        deck = self.kept.get((self.vdd, self.temp))
+        if deck is None:
+            return None
+        self.use(deck)
+        if self.sweep(self.temp + START_OFFSETS[0], 1) is not None:
+            return None
+        return 1e6 * self.point_value("i(vsense)")
 
-        The sweep starts cold a whole number of steps from the point, near
-        27.5 C for a corner, or at 37 C for a tester point, with a step more
-        or less if that start fails. Agreement with net_ua shows that the
-        point is converged and not one of two solutions."""
-        if self.anchored:
-            self.release()
+    # ------------------------------------------------------------------------
+    # Second way
+    # ------------------------------------------------------------------------
+    def net_ua_fine(self):
+        """Net current reached the second way, by steps of exactly 5 C.
+
+        The sweep starts from the solution kept at another condition: the
+        tester's for a point at the corner and the corner's for a tester
+        point. It runs at the point's own supply, from the first whole
+        number of steps at or above FINE_HOT_C down to the point, so the
+        point is reached from a solution that the first way at its
+        condition never saw. Where the corner is the tester's condition,
+        the sweep starts from one solution taken FINE_ROOT_STEPS above the
+        point and kept for every code. Agreement with net_ua shows that the
+        point is converged and not one of two solutions. Where that start
+        fails or ends false, the sweep starts cold a whole number of steps
+        away, near 27.5 C for a corner or at 37 C for a tester point, with
+        a step more or less if that start fails. Returns the net current
+        and where the sweep started."""
+        deck, start, origin = self.fine_deck()
+        if deck is not None:
+            self.use(deck)
+            if self.sweep(start, round((start - self.temp) / FINE_STEP)) is None:
+                return 1e6 * self.point_value("i(vsense)"), f"{origin}, from {start:g} C"
         if self.temp == TESTER_TEMP:
             counts, direction = (2, 3, 1), -1
         else:
             nearest = round(abs(self.temp - TESTER_TEMP - START_OFFSETS[0]) / FINE_STEP)
             counts, direction = (nearest, nearest + 1, nearest - 1), math.copysign(1, self.temp - TESTER_TEMP)
         for count in counts:
-            result = self.sweep(self.temp - direction * FINE_STEP * count, count)
+            first = self.temp - direction * FINE_STEP * count
+            self.use(self.cold_deck())
+            result = self.sweep(first, count)
             if result is None:
-                return 1e6 * self.point_value("i(vsense)")
+                return 1e6 * self.point_value("i(vsense)"), f"cold, from {first:g} C"
             failure = result
         raise failure
 
+    def fine_deck(self):
+        """Deck that starts the second way, its first temperature, and
+        whose solution it holds; no deck where none could be made.
+
+        Guesses taken at a higher supply are scaled to this one. Unscaled,
+        from the corner's solution at 3.6 V, tester points took 5 to 11 s
+        of gmin stepping from most starts tried between -3 and 212 C, and
+        scaled they converged in about 1 s from 82 C up."""
+        others = sorted(condition for condition in self.kept if condition != (self.vdd, self.temp))
+        if not others:
+            deck, start = self.fine_root()
+            return deck, start, f"kept at {start:g} C"
+        condition = others[0]
+        start = fine_start(self.temp)
+        origin = f"kept at {condition[0]:g} V {condition[1]:g} C"
+        if condition[0] <= self.vdd:
+            return self.kept[condition], start, origin
+        key = (condition, self.vdd)
+        if key not in self.scaled:
+            guesses = [line for line in self.kept[condition].lines if line.startswith(".nodeset")]
+            self.scaled[key] = self.load(scaled(guesses, self.vdd / condition[0]))
+        return self.scaled[key], start, f"{origin}, scaled to {self.vdd:g} V"
+
+    def fine_root(self):
+        """Solution FINE_ROOT_STEPS above the point, kept for every code.
+
+        It is reached from the solution kept at the point's condition, in
+        one two-point sweep, and is None where that failed."""
+        start = self.temp + FINE_ROOT_STEPS * FINE_STEP
+        condition = (self.vdd, start)
+        if condition not in self.roots:
+            self.roots[condition] = None
+            kept = self.kept.get((self.vdd, self.temp))
+            temp, self.temp = self.temp, start
+            try:
+                if kept is not None:
+                    self.use(kept)
+                    if self.sweep(start + START_OFFSETS[0], 1) is None:
+                        self.roots[condition] = self.keep()
+            finally:
+                self.temp = temp
+        return self.roots[condition], start
+
+    # ------------------------------------------------------------------------
+    # Other VTUNE
+    # ------------------------------------------------------------------------
     def net_ua_at(self, vtune):
         """Net current and buffer offset at another VTUNE of this condition.
 
         The DC point starts from the solution kept at the condition. Where
-        it fails, or ends false, the point is read by a transient from the
-        tester's VTUNE, as the tester reads it. Returns the net current,
-        the offset and the way it was read ("point" or "transient")."""
+        it fails, or ends false, the point is read by a transient
+        from the tester's VTUNE, as the tester reads it. Returns the net
+        current, the offset and the way it was read ("point" or
+        "transient")."""
         self.set_vtune(vtune)
         kept_ua = self.net_ua_kept()
         if kept_ua is not None:
@@ -326,19 +509,24 @@ class Session:
         Every node of the macro starts at that DC solution by .ic: a
         transient's own operating point at the corner ended with pgate
         3.1 mV off its raw gate, and the next DC point started from there.
-        The kept solution is restored afterwards."""
+        The point is the one the kept solution was taken from where that
+        was at this code, and is read again otherwise. The deck is loaded
+        for this transient and dropped after it."""
         self.set_vtune(TESTER_VTUNE)
         self.net_ua()
-        start = [f".ic {name}={value:.10g}" for name, value in self.solution()
-                 if (name.startswith("v(xdut.") or name == "v(iref)") and "#" not in name]
-        kept, anchored = self.guesses, self.anchored
-        self.reload(start)
+        condition = (self.vdd, self.temp)
+        key = (self.vdd, self.temp, self.code)
+        if key not in self.transient:
+            if self.kept[condition].ic_code != self.code:
+                self.read()
+            kept = self.kept[condition]
+            self.transient[key] = kept.ic if kept.ic_code == self.code else ic_lines(self.solution())
+        deck = self.load(self.transient[key])
         self.run(f"option temp={self.temp}")
         try:
             yield
         finally:
-            self.reload(kept)
-            self.anchored = anchored
+            self.drop(deck)
 
     def stepped_result(self, vtune, stop):
         """Checked net current and offset at the end of a transient read."""
@@ -360,29 +548,31 @@ class Session:
                                   f"over the last {1e3 * LATE_S:g} ms")
         return net_ua, 1e3 * self.point_value("v(xdut.dummy) - v(cpout)")
 
-    def net_ua_kept(self):
-        """Net current from the solution kept at this condition, or None."""
-        if self.anchored != (self.vdd, self.temp):
-            return None
-        if self.sweep(self.temp + START_OFFSETS[0], 1) is not None:
-            return None
-        return 1e6 * self.point_value("i(vsense)")
-
+    # ------------------------------------------------------------------------
+    # Analyses
+    # ------------------------------------------------------------------------
     def sweep(self, first, steps):
         """Sweep temperature from first to the point in equal steps."""
         step = (self.temp - first) / steps
         return self.reach(f"dc temp {first} {self.temp} {step}", steps + 1)
 
     def reach(self, command, points):
-        """Run one analysis; return the failure, or None for a true point."""
+        """Run one analysis; return the failure, or None for a true point.
+
+        The deck of a failure is marked to load again, also where ngspice
+        was restarted and no deck is in use any more."""
+        deck = self.deck
         try:
             self.run(command)
         except SimulationError as error:
+            deck.dirty = True
             return error
         if self.value("length(i(vsense))") != points:
+            deck.dirty = True
             return SimulationError(f"'{command}': not {points} points")
         unsettled = self.unsettled("last")
         if unsettled:
+            deck.dirty = True
             return SimulationError(f"'{command}': false point, {unsettled}")
         return None
 
@@ -418,6 +608,7 @@ class Session:
         step = points[1] - points[0]
         results = {}
         for stop, direction in ((max(points), 1), (min(points), -1)):
+            self.use(self.kept[(self.vdd, self.temp)])
             self.run(f"option temp={self.temp}")
             try:
                 self.run(f"dc vtune {TESTER_VTUNE} {stop} {direction * step}")
@@ -455,6 +646,45 @@ class Session:
         self.log.close()
 
 
+# ----------------------------------------------------------------------------
+# Starting guesses
+# ----------------------------------------------------------------------------
+def kept_lines(solution):
+    """Nodesets that start later points of a condition from solution."""
+    return [f".nodeset {name}={value:.10g}" for name, value in solution if not NOT_KEPT.search(name)]
+
+
+def ic_lines(solution):
+    """Initial conditions that start a transient at solution."""
+    return [f".ic {name}={value:.10g}" for name, value in solution
+            if (name.startswith("v(xdut.") or name == "v(iref)") and "#" not in name]
+
+
+def scaled(lines, ratio):
+    """Nodeset lines with every voltage scaled by ratio."""
+    result = []
+    for line in lines:
+        match = re.fullmatch(r"(\.nodeset v\([^()\s]+\)=)(\S+)", line)
+        try:
+            voltage = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise SimulationError(f"not a nodeset: {line!r}") from None
+        if not math.isfinite(voltage):
+            raise SimulationError(f"not a nodeset: {line!r}")
+        result.append(f"{match.group(1)}{voltage * ratio:.10g}")
+    return result
+
+
+def fine_start(temp):
+    """First temperature at or above FINE_HOT_C, at least one step above
+    temp, that is a whole number of FINE_STEP from it."""
+    steps = max(1, math.ceil(round((FINE_HOT_C - temp) / FINE_STEP, 9)))
+    return temp + steps * FINE_STEP
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
 def ramp_columns(path):
     """VTUNE and net current columns of a wrdata file of v(held), i(vsense)."""
     if not path.is_file():

@@ -6,6 +6,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -27,16 +28,20 @@ def codes_at_corner(session, code):
     """Net current at code 16 and the codes around the trimmed one.
 
     A code whose current departs from the code-16 error plus its nominal
-    steps by more than half a step is a DAC fault, not bad luck."""
+    steps by more than half a step is a DAC fault, not bad luck. The
+    trimmed code is read first, so that the solution kept at the corner
+    is its own and also starts the transients."""
     lowest = max(trim.LOWEST_CODE, code - NEIGHBOURS)
     highest = min(trim.HIGHEST_CODE, code + NEIGHBOURS)
+    others = sorted(set(range(lowest, highest + 1)) | {trim.NOMINAL_CODE})
     reads = {}
-    for other in sorted(set(range(lowest, highest + 1)) | {trim.NOMINAL_CODE}):
+    for other in sorted(others, key=lambda each: each != code):
         session.set_code(other)
         reads[other] = session.net_ua()
 
     worst_steps = 0.0
-    for other, net_ua in reads.items():
+    for other in others:
+        net_ua = reads[other]
         law_ua = reads[trim.NOMINAL_CODE] - trim.STEP_UA * (other - trim.NOMINAL_CODE)
         departure = (net_ua - law_ua) / trim.STEP_UA
         flag = "  off the DAC law" if abs(departure) > 0.5 else ""
@@ -65,9 +70,9 @@ def reach_difference(session, points):
         session.condition(vdd, temp)
         for code, read_ua in reads.items():
             session.set_code(code)
-            fine_ua = session.net_ua_fine()
+            fine_ua, origin = session.net_ua_fine()
             print(f"# {vdd} V {temp} C  code {code:2d}  first way {read_ua:+.4f} uA  "
-                  f"steps of 5 C {fine_ua:+.4f} uA")
+                  f"steps of 5 C {fine_ua:+.4f} uA ({origin})")
             worst_ua = max(worst_ua, abs(read_ua - fine_ua))
     print(f"reach_difference_ua = {worst_ua:.5f}")
 
@@ -147,6 +152,9 @@ def main():
             (TESTER_VDD, TESTER_TEMP): {each: tester.unrounded[each] for each in checked}})
 
     session.close()
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + ngspice.ru_utime + ngspice.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

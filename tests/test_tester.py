@@ -1,5 +1,5 @@
 # ============================================================================
-# test_tester.py : reading the tester's VTUNE ramp
+# test_tester.py : VTUNE ramp, starting guesses and CPU of the tester
 # ============================================================================
 
 import pathlib
@@ -80,3 +80,42 @@ def test_empty_file_fails(tmp_path):
     (tmp_path / "ramp.txt").write_text("")
     with pytest.raises(tester.SimulationError, match="fewer than two"):
         tester.ramp_columns(tmp_path / "ramp.txt")
+
+
+# ----------------------------------------------------------------------------
+# Starting guesses
+# ----------------------------------------------------------------------------
+SOLUTION = [("v(xdut.pgate)", 2.05), ("v(xdut.xdac.on3)", 3.0), ("v(xdut.xdac.unit2out)", 1.1),
+            ("v(held)", 1.5), ("v(iref)", 2.2), ("v(xdut.x1.#branch)", 0.0), ("v(cpout)", 1.5)]
+
+
+def test_kept_guesses_leave_out_the_code_and_vtune_nodes():
+    assert tester.kept_lines(SOLUTION) == [".nodeset v(xdut.pgate)=2.05", ".nodeset v(iref)=2.2"]
+
+
+def test_initial_conditions_hold_every_macro_node():
+    assert tester.ic_lines(SOLUTION) == [".ic v(xdut.pgate)=2.05", ".ic v(xdut.xdac.on3)=3",
+                                         ".ic v(xdut.xdac.unit2out)=1.1", ".ic v(iref)=2.2"]
+
+
+def test_guesses_scale_to_the_lower_supply():
+    lines = tester.scaled([".nodeset v(xdut.pgate)=2.64", ".nodeset v(xdut.ncas)=-0.33"], 3.0 / 3.3)
+    names = [line.split("=")[0] for line in lines]
+    values = [float(line.split("=")[1]) for line in lines]
+    assert names == [".nodeset v(xdut.pgate)", ".nodeset v(xdut.ncas)"]
+    assert values == pytest.approx([2.4, -0.3])
+
+
+@pytest.mark.parametrize("line", [".nodeset v(xdut.pgate)=2.6x", ".ic v(xdut.pgate)=2.64",
+                                  ".nodeset v(xdut.pgate)=", ".nodeset v(xdut.pgate)=nan", ""])
+def test_garbled_guess_fails(line):
+    with pytest.raises(tester.SimulationError, match="not a nodeset"):
+        tester.scaled([".nodeset v(iref)=2.2", line], 0.9)
+
+
+@pytest.mark.parametrize("temp, start", [(-40.0, 110.0), (27.0, 112.0), (85.0, 110.0),
+                                         (110.0, 115.0), (112.0, 117.0)])
+def test_second_way_starts_hot_and_whole_steps_away(temp, start):
+    assert tester.fine_start(temp) == pytest.approx(start)
+    steps = (tester.fine_start(temp) - temp) / tester.FINE_STEP
+    assert steps >= 1 and steps == pytest.approx(round(steps), abs=1e-9)
