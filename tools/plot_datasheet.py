@@ -80,12 +80,34 @@ def save(figure, path, note):
 # ----------------------------------------------------------------------------
 # Average current against phase error
 # ----------------------------------------------------------------------------
-def typical_pump(folder):
-    """The model's pump at the curve's VTUNE, from the block runs' files."""
+def zero_pump(folder, millivolts):
+    """The model's pump of the zero cycle at one VTUNE, from the block runs' files."""
     printed = {name: str(value) for name, value in figures(folder / "blocks.log").items()}
-    columns = read_columns(folder / f"blocks_{model_bench.CURVE_MV}", model_bench.COLUMNS)
+    columns = read_columns(folder / f"blocks_{millivolts}", model_bench.COLUMNS)
     with contextlib.redirect_stdout(io.StringIO()):
-        return model_bench.pump_at(columns, model_bench.block_schedule(), model_bench.CURVE_MV, printed)
+        return model_bench.pump_at(columns, model_bench.block_schedule(), millivolts, printed,
+                                   model_bench.number(printed, "supply_v"))
+
+
+def offset_pump(folder, millivolts):
+    """The model's pump with its edges read at the static offset.
+
+    The offset run's file holds its last cycle read, which the bench's log
+    counts and whose phase it prints."""
+    log = text(folder / "command.log")
+    reads = len(re.findall(rf"^#\s*{millivolts} mV\s+read at", log, re.MULTILINE))
+    printed = figures(folder / "command.log")
+    name = f"read_phase_{millivolts}_ps"
+    if not reads or name not in printed:
+        raise PlotError(f"{folder / 'command.log'} holds no read at the offset for {millivolts} mV")
+    supply = figures(folder / "blocks.log")["supply_v"]
+    columns = read_columns(folder / f"offset_{millivolts}", model_bench.COLUMNS)
+    reading = model_bench.Reading(columns, model_bench.OFFSET_SETTLE + reads, printed[name], supply,
+                                  zero_pump(folder, millivolts))
+    if abs(reading.offset_ps - printed[f"offset_{millivolts}_ps"]) > 0.01:
+        raise PlotError(f"{folder}: the offset read again, {reading.offset_ps:.3f} ps, is not the "
+                        f"bench's {printed[f'offset_{millivolts}_ps']:.3f} ps")
+    return reading.pump
 
 
 def plot_curve(run, out, note):
@@ -94,7 +116,7 @@ def plot_curve(run, out, note):
         points = [(int(ps), float(t), float(m)) for ps, t, m in CURVE.findall(text(folder / "command.log"))]
         if not points:
             raise PlotError(f"{folder / 'command.log'} holds no curve")
-        pump = typical_pump(folder)
+        pump = zero_pump(folder, model_bench.CURVE_MV)
         for axes, span in ((whole, 500), (zoom, 30)):
             phases = [span * (k / 100 - 1) for k in range(201)]
             axes.plot(phases, [model.average_current_a(pump, ps * 1e-12) * 1e6 for ps in phases],
@@ -118,12 +140,9 @@ def plot_spur(run, out, note):
     folder = corner_folders(run / "pilotpump/spec/model").get("tt_3v3_27c")
     if folder is None:
         raise PlotError("the model bench has no run at tt_3v3_27c")
-    printed = {name: str(value) for name, value in figures(folder / "blocks.log").items()}
     residuals = [k / 1000 for k in range(-40, 41)]
     for millivolts in model_bench.VTUNES_MV:
-        columns = read_columns(folder / f"blocks_{millivolts}", model_bench.COLUMNS)
-        with contextlib.redirect_stdout(io.StringIO()):
-            pump = model_bench.pump_at(columns, model_bench.block_schedule(), millivolts, printed)
+        pump = offset_pump(folder, millivolts)
         axes.plot([100 * r for r in residuals],
                   [model.spur_dbc(pump.with_residual(r)) for r in residuals], label=f"VTUNE {millivolts / 1000:.1f} V")
     axes.axhline(-75, color="tab:red", linewidth=0.8, linestyle="--", label="limit")
