@@ -77,7 +77,7 @@ edges, and the customer's filter of section 7 on cpout.
 The table below gives each figure over the three sign-off corners (tt at
 3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives, ff at 3.6 V and
 85 C with bcs passives), from the signoff run of ``signoff/pilotpump.toml``
-in the clean-clone CI run of commit bb790be on 23 December 2026. cp_core
+in the clean-clone CI run of commit 14329ef on 24 December 2026. cp_core
 and trim_dac are simulated from their extraction, the other blocks from
 their schematic. "Transistors" marks a figure simulated on that netlist,
 "model" one from the error and noise model with parameters from block runs
@@ -93,81 +93,93 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - Limit
      - Source
    * - Net current after trim at VTUNE 1.5 V (% of Icp)
-     - 0.005
-     - 0.36
-     - 0.46
+     - 0.013
+     - 0.37
+     - 0.44
      - at most 1
      - transistors
    * - Net current after trim over VTUNE 0.6 to 2.4 V (% of Icp)
+     - 0.31
      - 0.34
-     - 0.37
-     - 0.38
+     - 0.35
      - at most 3
      - transistors
    * - Average gain (nA/ps)
-     - 79.18
-     - 79.18
-     - 79.80
+     - 80.83
+     - 80.84
+     - 81.39
      - 77.52 to 85.64
      - transistors
    * - Local slope from 5 to 25 ps, leading (%)
-     - 0.16
-     - 1.11
-     - 8.19
+     - 2.64
+     - 4.62
+     - 4.62
      - at most 10
      - transistors
    * - Local slope from 5 to 25 ps, lagging (%)
-     - 1.28
-     - 1.28
-     - 2.04
+     - 1.34
+     - 1.34
+     - 2.82
      - at most 10
      - transistors
    * - Charge-pump share of the in-band floor (dBc/Hz)
-     - -112.25
-     - -112.02
-     - -111.85
+     - -112.29
+     - -112.09
+     - -111.95
      - at most -110
      - transistors (.noise estimate)
    * - In-band floor, model (dBc/Hz)
-     - -112.08
-     - -111.92
-     - -111.81
+     - -112.16
+     - -112.00
+     - -111.90
      -
      - model
    * - Reference spur at the worst residual (dBc)
-     - -94.8
-     - -93.2
-     - -90.9
+     - -98.3
+     - -95.8
+     - -92.6
      - at most -75 (stretch -80)
      - model
    * - Largest edge-charge doublet (fC)
-     - 23.3
-     - 24.9
-     - 29.6
+     - 9.0
+     - 10.4
+     - 13.7
      - at most 50
      - model
    * - Model against the transistor curve (uA)
-     - 0.28
-     - 0.29
-     - 0.36
+     - 0.14
+     - 0.16
+     - 0.22
      - at most 2
      - model and transistors
-   * - Static phase offset, model (ps)
-     - -10.76
-     - -10.76
-     - -9.72
-     -
+   * - Static phase offset at VTUNE 0.6 V (ps)
+     - 0.11
+     - 1.19
+     - 1.70
+     - -30 to 30
+     - model
+   * - Static phase offset at VTUNE 1.5 V (ps)
+     - -7.06
+     - 0.00
+     - 2.44
+     - -30 to 30
+     - model
+   * - Static phase offset at VTUNE 2.4 V (ps)
+     - -9.80
+     - -8.64
+     - -2.64
+     - -30 to 30
      - model
    * - Peak phase error in lock (ps)
-     - 8.45
-     - 8.65
-     - 10.25
+     - 0.49
+     - 0.49
+     - 6.76
      - at most 50
      - transistors
    * - Buffer phase margin (degrees)
-     - 63.1
-     - 68.6
-     - 69.6
+     - 63.2
+     - 68.7
+     - 69.7
      - at least 60
      - transistors
    * - Buffer offset after trim (mV)
@@ -178,13 +190,13 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - transistors
    * - Supply current at 3.3 V, 27 C (mA)
      -
-     - 2.60
+     - 2.55
      -
      - at most 4.5
      - transistors
    * - Acquisition from VTUNE 0.6 V (us)
      -
-     - 0.89
+     - 0.93
      -
      - at most 5
      - transistors
@@ -201,8 +213,15 @@ and of the transistors (cpout held at 1.5 V), and the dead-zone region.
 .. image:: current_phase.png
 
 The spur of the model against the trim residual at each VTUNE is shown
-below. The worst case at tt is VTUNE 0.6 V with +3 % of Icp, and at ss,
-the worst corner, VTUNE 2.4 V with +3 %.
+below, with the edges read at the static offset at each VTUNE. The worst
+case is VTUNE 2.4 V with +3 % of Icp at every corner, and ss is the worst
+corner.
+
+In lock the static phase offset stays within 10 ps of zero over the VTUNE
+range. The lock bench with the VCO centred at VTUNE 0.6 and 2.4 V
+(``make lock-ends``, outside CI) read a mean phase error of +0.65 to
++1.46 ps at 0.6 V and -1.18 to -9.19 ps at 2.4 V over the three corners,
+and a peak of at most 9.42 ps (section 3.3 of the design notes).
 
 .. image:: spur_residual.png
 
@@ -251,12 +270,11 @@ README, section 7.
 ==============
 
 Three faults are planted by the sign-off: the DOWN dummy switch's gate on
-dn (range row), the UP compensation device's gate on upb (edge-charge
-doublet row, 155.9 to 163.6 fC against 50 fC) and a mirror drain strap in
-the layout (LVS of cp_core). All three were caught in the CI run of section
-4. The crossings of the corners are recorded in section 3.1 of the design
-notes, on the design before the compensation devices. Only the gain bench
-at fast process, 3.6 V and -40 C was run again after them. There the
-leading local slope reads 9.28 % against 10 %, the closest margin of the
-design. ``make lock-ends`` runs the lock bench at VTUNE 0.6 and 2.4 V,
-outside CI. Its figures at tt are in section 2.9 of the design notes.
+dn (range row, 46.4 to 46.5 % against 3 %), the UP compensation device's
+gate on upb (edge-charge doublet row, 78.1 to 81.1 fC against 50 fC) and a
+mirror drain strap in the layout (LVS of cp_core). All three were caught
+in the CI run of section 4. The crossings of the corners are recorded in
+section 3.1 of the design notes, on designs before the present steering
+pairs, and were not run again on them. ``make lock-ends`` and ``make
+lock-worst`` run the lock bench at both VTUNE ends at every corner,
+outside CI, and section 3.3 of the design notes gives their figures.

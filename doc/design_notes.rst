@@ -295,6 +295,10 @@ most 30 fC (reset at 2.4 V, tt) and the worst spur is -89.2 dBc. The
 leading local slope at ff rose from 6.07 to 8.67 % against 10 %, and the
 worst buffer offset fell from 11.07 to 8.23 mV.
 
+Both pairs and both compensation devices were later halved (30 and 10 um
+pairs, 15/0.45 um on up and 5/0.45 um on dnb) to hold the static offset
+over the VTUNE range (section 2.10).
+
 2 Design failures
 =================
 
@@ -654,6 +658,28 @@ the fix.
   VTUNE, on the trimmed die in its own session, and the offset bench is
   gone.
 
+- The trim bench took 117 of the 262 CPU minutes of the CI run of commit
+  bb790be, most of it in cold starts. The second way of reaching each
+  tester point now starts warm, from the solution kept at the other
+  condition (the tester's for a corner point, the corner's for a tester
+  point), and reaches the point by steps of exactly 5 C down from 110 C
+  or more at the point's own supply. Starts from -40 to 85 C after a
+  supply step took 5 to 13 s of gmin stepping, or failed, while starts
+  at 110 and 135 C took about 1 s. At typical, where there is one
+  condition, one solution is taken at 87 C and kept for both codes,
+  because at 112 C leakage holds pgate 28 uV from its raw gate, past the
+  20 uV check. A failed warm start falls back to a cold one. The decks
+  stay loaded and ngspice's setcirc moves between them, a deck on which
+  an analysis failed is loaded again before its next use, and a read
+  already made is not repeated. Over the same 90 samples the bench then
+  took 0.55 of its former CPU (run outside signoff under
+  ``/usr/bin/time`` on the same netlists, 24 December 2026), and every
+  figure moved by less than 0.0005 uA. What remains is set by parts that
+  every read needs: two cold starts at the tester and the corner (10 to
+  15 s), six deck loads (7 s) and the two ramps (4.4 s). A ramp step of
+  1 ms in place of 0.5 ms moved the ramp reads by 0.005 uA, so it was
+  kept.
+
 2.6 Dead-zone margin and the slow-hot floor
 -------------------------------------------
 
@@ -771,7 +797,7 @@ shortened deck at ff.
      - Leading (%)
      - Lagging (%)
      - t_on (ps)
-   * - 60 and 20 um (present)
+   * - 60 and 20 um (kept then)
      - 3.5 um
      - 4.25
      - 3.05
@@ -856,7 +882,9 @@ off and its edges finish early. The DOWN output driver is 2.9/8 um (was
 3.45/9.6 um), which gives the lagging row more margin. The reset resistor is
 3.5 um long (about 2.0 kohm, was 3.2 um). The DOWN pass gate is 1.5/5.5 um
 (was 1.8/4.6 um), which delays the start and advances the end of the DOWN
-pulse and brings the width difference back toward zero. The figures of the
+pulse and brings the width difference back toward zero. The pass gate,
+the UP clear device and the resistor were changed again later to hold
+the static offset over the VTUNE range (section 2.10). The figures of the
 gain and noise benches (signoff sim, schematic, 22 December 2026) are
 given in the table below, for the kept drivers with the 3.5 um resistor and
 for the final pfd.
@@ -1037,6 +1065,158 @@ the README's results, and the -111 dBc/Hz aim stays open.
   differed by a rounding error stopped a transient with timestep too
   small. The title is skipped by the check, and both clocks are drawn by
   one function.
+- The model took its edges from a cycle at zero error and assumed that
+  both pairs end together, with the whole width difference at the start.
+  At 2.4 V on the design of commit bb790be the loop sat 46 ps from zero,
+  the two starts coincided within 5 ps and DOWN ended 33 ps before UP,
+  and the model's code-16 spur read 7 dB below the lock bench's. The
+  model bench now runs a second short transient at each VTUNE at the
+  offset that the zero cycle predicts, reads the edges from its last
+  cycle and moves the phase by a secant step until the model's offset
+  lies within 0.5 ps of the phase read (at most four reads). The model
+  places each pair's start and end where that cycle had them. On the
+  design of commit bb790be (``signoff sim`` runs of 24 December 2026) the
+  spur at 2.4 V and +3 % then read -88.11 dBc at tt against -88.58 dBc
+  from the lock bench at the same code. The net charge of one cycle
+  scatters by about 0.1 fC at ss, which sets the 0.5 ps tolerance.
+- The worst residual at each VTUNE end is also read as a trim code. The
+  model picks the worse sign of a 3 % residual, and test-mode operating
+  points, checked for settled gate filters, find the code whose residual
+  lies nearest to it. ``make lock-worst`` runs the lock bench there.
+- The edge_doublet row reads the edges bench, which is the model bench's
+  block runs alone (``benches/model_bench.py edges``, 127 s of CPU at tt),
+  so that its planted fault reruns the block transients and nothing
+  more. The model bench runs the same transients again for its own
+  figures, since benches share no results.
+
+2.10 Static offset over the VTUNE range
+---------------------------------------
+
+In lock at tt the design of commit bb790be sat at a mean phase error of
+-22, -10 and -46 ps with the VCO centred at VTUNE 0.6, 1.5 and 2.4 V, and
+the model bench's block runs gave -24.5, -10.8 and -48.8 ps at tt,
+-27.1, -10.4 and -49.1 ps at ss and -22.0, -9.7 and -38.4 ps at ff. The
+architecture (section 4.5) holds the offset within 30 ps at all three
+points at every corner.
+
+The causes were found by changing cp_core and the pfd in scratch copies
+of the extracted netlist of a ``signoff sim`` run, with the model bench's
+block runs of that day (edges read at zero error) at tt. The table below
+gives the model's static offset at 0.6, 1.5 and 2.4 V for each change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the design of commit bb790be
+     - 0.6 V (ps)
+     - 1.5 V (ps)
+     - 2.4 V (ps)
+   * - none
+     - -24.5
+     - -10.8
+     - -48.8
+   * - both compensation devices removed
+     - -42.5
+     - -11.0
+     - -40.7
+   * - UP compensation device removed
+     - -28.7
+     - -20.1
+     - -40.8
+   * - DOWN compensation device removed
+     - -38.4
+     - -1.7
+     - -48.8
+   * - a 30 um PMOS on dummy driven from upb
+     - -25.3
+     - -14.9
+     - -34.4
+   * - a 10 um NMOS on dummy driven from dn
+     - -44.2
+     - -7.2
+     - -48.4
+   * - both steering pairs and compensation devices at 3/4 width
+     - -26.9
+     - -13.4
+     - -33.5
+   * - the same at 1/2 width
+     - -26.5
+     - -16.3
+     - -20.7
+   * - the UP pair and its compensation device alone at 1/2 width
+     - -26.4
+     - -19.3
+     - -21.1
+   * - 1/2 width, DOWN compensation device back at 10 um
+     - -26.8
+     - -21.8
+     - -21.8
+   * - 1/2 width, a 5 um NMOS on dummy driven from dnb
+     - -26.4
+     - -21.9
+     - -22.1
+   * - 1/2 width, DOWN pass gate 1.8/4.6 um
+     - -18.5
+     - -15.1
+     - -22.6
+   * - 1/2 width, DOWN pass gate 2.1/3.7 um
+     - -12.3
+     - -14.1
+     - -23.5
+   * - the same, UP clear device 20 um
+     - +14.5
+     - +12.3
+     - +3.3
+   * - the same, DOWN clear device 10 um
+     - +18.2
+     - +15.5
+     - +5.1
+
+Three things set the offset. The 2.4 V end follows the UP switch, which
+is in deep triode there with about 1.5 V of overdrive. Its channel charge
+leaves it unequally at turn-on and turn-off, so a net charge is left on
+cpout every cycle, and it grows with the switch's width and overdrive.
+Halving the UP pair moved the 2.4 V end by 28 ps and the other two points
+by less than 9 ps, and the compensation devices, whose gate loads shift
+the steering instants, moved it by at most 15 ps. The 0.6 V end follows
+the DOWN switch's gate edges. The DOWN pass gate moves it by 14 ps with
+little change elsewhere, while extra load on dnb did not move it. A
+common part, about 4 fC at every point, is set by the UP and DOWN pulse
+ends, and a wider UP clear device removes it with a shift of about 4.4 ps
+per micrometre at every VTUNE.
+
+The kept design has steering pairs of 30 um (UP) and 10 um (DOWN) and
+compensation devices of 15 and 5 um, all as five-micrometre fingers in
+the same drawing, the DOWN pass gate at 2.1/3.7 um (was 1.5/5.5 um) and
+the UP clear device at 17 um (was 14 um). The UP switch then drops about
+110 mV at 2.4 V and the DOWN switch 70 mV at 0.6 V, against 56 and 33 mV
+before, and the range at slow process, 3.0 V and 85 C read 0.376 %
+against 0.377 % in a scratch run of the range bench. The on-time grew by
+3.6 ps at ss and 5.8 ps at slow process, 3.0 V and 85 C, which took the
+slow-hot floor from -110.58 to -110.52 dBc/Hz, so the reset resistor was
+shortened from 3.5 to 3.3 um. The slow-hot floor then read -110.59 dBc/Hz
+in a ``signoff sim`` run of the noise bench (24 December 2026).
+
+In ``signoff sim`` runs of the model bench on the drawn cell (24 December
+2026), with the edges read at the offset, the static offset is +1.2, 0.0
+and -8.6 ps at tt, +0.1, -7.1 and -9.8 ps at ss and +1.7, +2.4 and
+-2.6 ps at ff (0.6, 1.5 and 2.4 V), and the CI run of commit 14329ef
+reads the same. The lock runs at both ends are given in section 3.3.
+
+None of the figures that the change could spoil was given back. In the
+CI run of commit 14329ef against that of commit bb790be, the largest
+edge-charge doublet is 13.7 fC (was 29.6), the worst reference spur
+-92.6 dBc (was -90.9), the largest local slope 4.62 % leading at tt (was
+8.19 % at ff, while tt read 1.11 %), the average gain 80.83 to
+81.39 nA/ps (was 79.18 to 79.80), and the noise floor -111.95 dBc/Hz at
+worst and -110.59 dBc/Hz at slow process, 3.0 V and 85 C (were -111.85
+and -110.58). The half-supply crossings of upb and dn no longer measure
+the pulse widths that matter: the UP width less the DOWN width read
+there is -31 to -34 ps at 1.5 V, while the static offset, which is
+what that budget stands for, is at most 10 ps. The architecture's 5 ps budget for
+the width difference is therefore replaced by the static offset itself,
+which the project rows offset_model_600, offset_model_1500 and
+offset_model_2400 hold within 30 ps at every corner.
 
 3 Crossings and mismatch
 ========================
@@ -1151,7 +1331,12 @@ crossing, against 1.81 % at the fast corner in the CI run of that commit
 raised the leading local slope at ff from 6.07 to 8.67 % (section 1.8),
 and the cold crossing most likely moved for the same reason, which was
 not traced. The row is still met there, so it
-did not become a project row, and it is the closest margin of the design.
+did not become a project row, and it was then the closest margin of the
+design. On a scratch copy of the extracted netlist with the halved pairs,
+the DOWN pass gate and the UP clear device of section 2.10, before the
+reset resistor was shortened, the same run read 80.70 nA/ps, 1.78 %
+leading and 1.60 % lagging (24 December 2026). The crossings were not run
+again on the present design.
 
 3.2 Mismatch
 ------------
@@ -1213,3 +1398,136 @@ with 200 samples was stopped after 46 samples, because its figures showed
 the false tester points of section 2.5 (sample 11 read code 16 2.46 steps
 off the DAC law at -40 C and 1.31 % after trim, sample 4 read 4.0 uA apart
 by its two ways at 27 C).
+
+3.3 Lock runs at the VTUNE ends
+-------------------------------
+
+``make lock-ends`` runs the lock bench with the VCO centred at VTUNE 0.6
+and 2.4 V at every corner, at code 16. The table below gives its run of
+24 December 2026 on the present design (cp_core and trim_dac from their
+extraction), beside the model bench's figures of the same day at the
+same VTUNE. Spurs are given from the pump current's fundamental and from
+the VTUNE ripple over the last 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VTUNE
+     - Mean phase error (ps)
+     - Peak phase error (ps)
+     - Spur, current (dBc)
+     - Spur, ripple (dBc)
+     - Model offset (ps)
+     - Model spur (dBc)
+   * - tt, 0.6 V
+     - +1.46
+     - 1.83
+     - -104.59
+     - -105.04
+     - +1.19
+     - -106.02
+   * - tt, 2.4 V
+     - -6.03
+     - 6.62
+     - -98.70
+     - -99.46
+     - -8.64
+     - -98.22
+   * - ss, 0.6 V
+     - +0.65
+     - 0.78
+     - -103.04
+     - -105.75
+     - +0.11
+     - -104.53
+   * - ss, 2.4 V
+     - -9.19
+     - 9.42
+     - -94.96
+     - -95.29
+     - -9.80
+     - -94.54
+   * - ff, 0.6 V
+     - +1.30
+     - 1.57
+     - -105.36
+     - -107.82
+     - +1.70
+     - -107.32
+   * - ff, 2.4 V
+     - -1.18
+     - 1.31
+     - -101.17
+     - -101.68
+     - -2.64
+     - -101.22
+
+Every mean lies within 10 ps of zero and every peak within 10 ps, against
+the 30 ps of the offset budget and the 50 ps of the lock row. The model's
+offset lies within 2.6 ps of the loop's, and its spur within 0.5 dB of the
+current's where the spur is above -100 dBc. At 0.6 V both are below
+-100 dBc, where the architecture (section 5.3) no longer compares them.
+
+``make lock-worst`` runs the lock bench at each end at the trim code
+whose residual lies nearest 3 % of the sign that the model finds worse
+there (code 22, about -2.9 %, at 0.6 V and code 9, about +3.2 %, at
+2.4 V). The table below gives its run of 24 December 2026, with the model's
+spur at the residual that the code gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VTUNE
+     - Code, residual (%)
+     - Spur, current (dBc)
+     - Spur, ripple (dBc)
+     - Mean phase error (ps)
+     - Model spur (dBc)
+     - Current less model (dB)
+   * - tt, 0.6 V
+     - 22, -2.880
+     - -101.23
+     - -101.42
+     - +10.43
+     - -101.64
+     - +0.41
+   * - tt, 2.4 V
+     - 9, +3.193
+     - -97.20
+     - -97.82
+     - -18.03
+     - -95.69
+     - -1.51
+   * - ss, 0.6 V
+     - 22, -2.829
+     - -100.16
+     - -102.22
+     - +10.28
+     - -100.12
+     - -0.04
+   * - ss, 2.4 V
+     - 9, +3.213
+     - -93.79
+     - -94.47
+     - -22.89
+     - -92.49
+     - -1.30
+   * - ff, 0.6 V
+     - 22, -2.910
+     - -102.96
+     - -104.30
+     - +10.21
+     - -102.86
+     - -0.10
+   * - ff, 2.4 V
+     - 9, +3.188
+     - -99.35
+     - -100.24
+     - -12.08
+     - -98.21
+     - -1.14
+
+Each case lies within 1.6 dB of the model. The worst of the six is
+-93.79 dBc at ss and 2.4 V. The model's worst spur at ss, the figure that
+the reference-spur row signs, read -92.60 dBc in the model bench run of
+the same day (2.4 V, +3 %), 1.2 dB above it.

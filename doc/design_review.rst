@@ -445,11 +445,75 @@ or the reason for none.
        current and -89.58 dBc from the VTUNE ripple, while the model's
        code-16 spur there is -96.29 dBc.
      - moderate
-     - none yet. The model takes its edge profiles from a cycle at zero
-       error, while the loop at 2.4 V sits 46 ps from it, so that the
-       start edges of the two pairs no longer coincide. The model's spur
-       at 2.4 V and +3 % reads -94.2 dBc at tt and -90.9 dBc at ss, the
-       worst of all cases. Both would stay below the stretch row's
-       -80 dBc if they read 7 dB low as well. Neither case has been run
-       in a loop.
-     - ``make lock-ends`` at tt (23 December 2026), not covered in CI.
+     - The model bench reads the edge profiles from a cycle at the
+       static offset that the model predicts at each VTUNE, and the
+       model places each pair's start and end where they were read
+       (design notes, section 2.9). On the present design the model's
+       code-16 spur at 2.4 V reads -98.22, -94.54 and -101.22 dBc at tt,
+       ss and ff against -98.70, -94.96 and -101.17 dBc from the lock
+       bench's pump current.
+     - ``make lock-ends`` and ``make lock-worst`` at every corner
+       (24 December 2026, design notes, section 3.3), not covered in CI.
+
+6 Findings on the signed-off design
+===================================
+
+With every row met on the extracted core, the design and a clean-clone CI
+run were read again at the corners, the crossings and the ends of the
+VTUNE range (findings K1 to K6). The table below gives those that the
+present design answers, with their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - K1
+     - In lock at tt the mean phase error was -22, -10 and -46 ps at
+       VTUNE 0.6, 1.5 and 2.4 V at code 16, with a peak of 46.4 ps at
+       2.4 V against the lock row's 50 ps. ss and ff were not run at the
+       ends.
+     - serious
+     - Steering pairs and compensation devices at half width (30 and
+       10 um, 15 and 5 um), which halves the channel charge that the UP
+       switch leaves on cpout at 2.4 V, the DOWN pass gate at 2.1/3.7 um
+       for the 0.6 V end, the UP clear device at 17 um for the part common
+       to every VTUNE, and the reset resistor at 3.3 um to keep the
+       slow-hot on-time (design notes, section 2.10). The model's offset
+       reads +1.19, 0.00 and -8.64 ps at tt, +0.11, -7.06 and -9.80 ps at
+       ss and +1.70, +2.44 and -2.64 ps at ff (0.6, 1.5 and 2.4 V).
+     - project rows offset_model_600, offset_model_1500 and
+       offset_model_2400 in the CI run of commit 14329ef (24 December
+       2026). ``make lock-ends`` at every corner (24 December 2026):
+       mean within 10 ps, peak at most 9.42 ps.
+   * - K2
+     - At 2.4 V in lock at tt the spur read -89.3 dBc from the pump
+       current against -96.3 dBc from the model, which read its edges at
+       zero error while the loop sat 46 ps from it.
+     - serious
+     - The model bench reads the edges from a cycle at the static offset
+       that the model predicts at each VTUNE, and places each pair's start
+       and end where that cycle had them. At each end it also finds the
+       trim code nearest the 3 % residual of the worse sign. The six
+       worst-case lock runs lie within 1.6 dB of the model, and the worst
+       of them (-93.79 dBc at ss and 2.4 V) within 1.2 dB of the model's
+       worst spur at ss (-92.60 dBc).
+     - ``make lock-worst`` at every corner (24 December 2026, design
+       notes, section 3.3), and the pytest case of edges read at a known
+       offset. Not covered in CI.
+   * - K6
+     - CI took 47 to 50 minutes on an idle machine and 284 CPU minutes,
+       which a two-core machine would run past its 120-minute limit.
+     - serious
+     - The locked rows start the longest benches first. The tester
+       reaches each point the second way from a warm start and keeps its
+       decks loaded, the noise, supply and stability decks drop steps that
+       no figure reads, and the compensation fault reruns the edges bench
+       alone. The trim bench's run time fell from 117.3 to 52.1 minutes and
+       the bench total from 262.1 to 158.7 minutes.
+     - the clean-clone CI run of commit 14329ef (24 December 2026):
+       25.3 minutes on eight cores and 178 CPU minutes (README, section 6).

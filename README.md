@@ -36,8 +36,8 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit bb790be on
-23 December 2026 (``bash .ci/run``, 50 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit 14329ef on
+24 December 2026 (``bash .ci/run``, 25 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
 reports as schematic. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and
@@ -47,21 +47,24 @@ over mismatch samples gives the worst of its 30 samples. The datasheet
 
 | Row                                             | Limit          | tt      | ss      | ff      | Status  |
 |-------------------------------------------------|----------------|---------|---------|---------|---------|
-| trim residual (%)                               | at most 1      | 0.36    | 0.46    | 0.41    | met     |
-| net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.37    | 0.34    | 0.38    | met     |
-| the same, each sample after its trim (%)        | at most 3      |         | 0.58    |         | met     |
-| average gain (nA/ps)                            | 77.52 to 85.64 | 79.18   | 79.80   | 79.76   | met     |
-| local slope, reference leading (%)              | at most 10     | 1.11    | 0.16    | 8.19    | met     |
-| local slope, reference lagging (%)              | at most 10     | 1.28    | 2.04    | 1.51    | met     |
-| charge-pump noise floor (dBc/Hz)                | at most -110   | -112.02 | -112.25 | -111.85 | met     |
-| buffer phase margin (degrees)                   | at least 60    | 68.60   | 69.61   | 63.07   | met     |
+| trim residual (%)                               | at most 1      | 0.37    | 0.44    | 0.40    | met     |
+| net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.34    | 0.31    | 0.35    | met     |
+| the same, each sample after its trim (%)        | at most 3      |         | 0.60    |         | met     |
+| average gain (nA/ps)                            | 77.52 to 85.64 | 80.84   | 81.39   | 80.83   | met     |
+| local slope, reference leading (%)              | at most 10     | 4.62    | 2.64    | 3.48    | met     |
+| local slope, reference lagging (%)              | at most 10     | 1.34    | 2.21    | 2.82    | met     |
+| charge-pump noise floor (dBc/Hz)                | at most -110   | -112.09 | -112.29 | -111.95 | met     |
+| buffer phase margin (degrees)                   | at least 60    | 68.68   | 69.68   | 63.18   | met     |
 | buffer offset after trim (mV)                   | at most 10     | 7.92    | 7.52    | 8.23    | met     |
-| reference spur, model (dBc)                     | at most -75    | -93.2   | -90.9   | -94.8   | met     |
-| largest edge-charge doublet, model (fC)         | at most 50     | 24.9    | 29.6    | 23.3    | met     |
-| model against the transistor curve (uA)         | at most 2      | 0.29    | 0.28    | 0.36    | met     |
-| supply current (mA)                             | at most 4.5    | 2.60    |         |         | met     |
-| peak phase error in lock (ps)                   | at most 50     | 8.65    | 10.25   | 8.45    | met     |
-| acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.89    |         |         | met     |
+| reference spur, model (dBc)                     | at most -75    | -95.8   | -92.6   | -98.3   | met     |
+| largest edge-charge doublet, model (fC)         | at most 50     | 10.4    | 13.7    | 9.0     | met     |
+| static offset at VTUNE 0.6 V, model (ps)        | -30 to 30      | 1.19    | 0.11    | 1.70    | met     |
+| static offset at VTUNE 1.5 V, model (ps)        | -30 to 30      | 0.00    | -7.06   | 2.44    | met     |
+| static offset at VTUNE 2.4 V, model (ps)        | -30 to 30      | -8.64   | -9.80   | -2.64   | met     |
+| model against the transistor curve (uA)         | at most 2      | 0.16    | 0.14    | 0.22    | met     |
+| supply current (mA)                             | at most 4.5    | 2.55    |         |         | met     |
+| peak phase error in lock (ps)                   | at most 50     | 0.49    | 6.76    | 2.83    | met     |
+| acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.93    |         |         | met     |
 | startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
 | net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
@@ -69,9 +72,11 @@ Every row of the specification was met in that run, and so were the
 project rows, the nine goals that compare the model's code-16 spur and
 static offset with the lock and gain benches and those two benches with
 each other, and the three planted faults. All three configurations ended
-in SIGNOFF PASS, signoff/pending is empty, and CI exited 0. The edge-charge
-doublet row holds the charge that the two steering pairs leave uncancelled
-to the 50 fC of the spur budget (architecture, section 4.5).
+in SIGNOFF PASS, signoff/pending is empty, and CI exited 0. The static
+offset rows hold the model's offset at each VTUNE within the 30 ps of the
+offset budget (architecture, section 4.5), and the lock runs at the ends
+of the VTUNE range, which CI does not run, are recorded in section 3.3 of
+the design notes.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -124,24 +129,34 @@ The tests of the production trim and of the bench measurements::
     make test
 
 ``make BENCH CORNER=ss_3v0_m40c`` runs one bench at one corner
-(acquire, lock, model, gain, trim, range, startup, settle, noise, supply,
-stability), and ``make signoff`` runs the whole sign-off. ``make
+(acquire, lock, model, edges, gain, trim, range, startup, settle, noise,
+supply, stability), and ``make signoff`` runs the whole sign-off. ``make
 model-check`` runs the model bench with three settling and two measured
-cycles a phase on its transistor curve, ``make lock-ends`` runs the lock
-bench at typical with the VCO centred at VTUNE 0.6 and 2.4 V, and ``make
-datasheet RUN=... NOTE=...`` draws the datasheet's plots from the folders
-of a sign-off run.
+cycles a phase on its transistor curve. ``make lock-ends`` runs the lock
+bench at every corner with the VCO centred at VTUNE 0.6 and 2.4 V, and
+``make lock-worst`` runs it there at the trim code whose residual the
+model finds worst (``MODEL_RUN=`` names a folder of model bench runs to
+take the codes from). ``make datasheet RUN=... NOTE=...`` draws the
+datasheet's plots from the folders of a sign-off run.
 
 The model bench (``benches/model_bench.py``) simulates block runs at each
 corner with cpout held at 0.6, 1.5 and 2.4 V: a cycle at zero phase error
 and cycles with UP or DOWN leading by 2 ns, then test-mode .noise. From
 them ``pilotpump/model.py`` takes the pump currents, the on-time and the
 width difference, timed where each output switch's gate crosses half the
-supply, the edge charges and S_i. It predicts the spur at the worst
-residual, the code-16 spur, the static phase offset, the largest
-edge-charge doublet and the in-band floor.
-It then compares the model with the transistors' average current at ten
-phase errors from -500 to +500 ps.
+supply, and S_i. A second transient at each VTUNE then runs at the static
+offset that the model predicts there, and the edge charges are read from
+that cycle, so that the model works at the loop's own operating point.
+The model predicts the spur at the worst residual, the code-16 spur and
+the static offset at each VTUNE, and the in-band floor. At each VTUNE end
+it also reads, by test-mode operating points, the trim code whose
+residual lies nearest to the 3 % of the sign that it finds worse, and
+gives its spur there. It then compares the model with the transistors'
+average current at ten phase errors from -500 to +500 ps. The edges
+bench (``benches/model_bench.py edges``) runs the block transients alone
+and gives the largest edge-charge doublet, which the edge_doublet row and
+its planted fault read.
+
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
 ``make crossings`` runs each block's shortest bench at the corner
 crossings of the architecture, and the gain bench at fast process, 3.6 V
@@ -175,45 +190,41 @@ extraction. CI runs every configuration under ``signoff/``.
 
 Each bench run is one ngspice thread. The table below gives the run time of
 each bench of ``signoff/pilotpump.toml``, summed over its corners and
-samples, in the clean-clone CI run of commit bb790be on 23 December 2026,
+samples, in the clean-clone CI run of commit 14329ef on 24 December 2026,
 with eight runs on eight cores. A run's time is taken from the times of the
 files in its folder, from its first file to its last.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
-| trim      | 90   | 117.3          | 6.0               |
-| lock      | 3    | 40.9           | 14.1              |
-| gain      | 3    | 28.3           | 10.1              |
-| model     | 3    | 24.7           | 9.1               |
-| noise     | 4    | 20.1           | 5.8               |
-| acquire   | 1    | 10.5           | 10.5              |
-| supply    | 1    | 7.4            | 7.4               |
-| stability | 3    | 6.7            | 2.6               |
-| startup   | 3    | 2.7            | 0.9               |
-| range     | 4    | 2.4            | 0.7               |
-| settle    | 3    | 1.2            | 0.4               |
-| all       | 118  | 262.1          |                   |
+| trim      | 90   | 52.1           | 3.4               |
+| lock      | 3    | 33.4           | 11.8              |
+| gain      | 3    | 22.6           | 8.3               |
+| model     | 3    | 19.5           | 7.2               |
+| acquire   | 1    | 9.3            | 9.3               |
+| edges     | 3    | 5.9            | 2.1               |
+| noise     | 4    | 5.8            | 1.7               |
+| stability | 3    | 3.7            | 1.3               |
+| startup   | 3    | 2.2            | 0.8               |
+| range     | 4    | 1.7            | 0.5               |
+| supply    | 1    | 1.4            | 1.4               |
+| settle    | 3    | 1.0            | 0.4               |
+| all       | 121  | 158.7          |                   |
 
-The whole CI run took 50 minutes, against the 30 minutes that CI aims at.
-Of these the spec check of ``signoff/pilotpump.toml`` took 37.7 minutes
-and its planted faults 9.8 minutes, most of them the model bench at three
-corners for compensation_gate. The model bench took 492, 541 and 438 s of
-ngspice CPU at tt, ss and ff. signoff starts the runs in the order of the
-specification's rows, so the lock bench, the longest run, starts only
-after the 90 trim runs and the gain, noise, stability, model and supply
-runs, 21 to 24 minutes into the spec check, and its last run ends it. The
-trim runs at ss spend most of their time in the tester's cold starts at
--40 C, about 10 s each and several a sample, which the second way of
-reaching each point needs. Cutting the CI time to 30 minutes needs the
-trim runs or the lock bench shortened, and is still to be done.
-
-``make model-check`` took 697 s of CPU at tt and moved no curve point by
-more than 0.011 uA (design notes, section 2.9).
-
-The CI runs of commits e93baaf and 859cb3f took 104 and 97 minutes while
-other long runs shared the machine, and the model bench took 950 to 1149 s
-of CPU a corner in them. A signoff run of commit 3555827 on the same day,
-beside up to four other runs, took 51 minutes.
+The whole CI run took 25.3 minutes and 178 minutes of CPU (176.5 user and
+1.6 system, read by ``/usr/bin/time`` around ``bash .ci/run``), against
+the 35 minutes and 180 CPU minutes that the architecture sets (section
+4.7). Of these the spec check of ``signoff/pilotpump.toml`` took 21.0
+minutes and its planted faults 2.2 minutes, and trim_dac's configuration
+about 2 minutes. The locked rows start the longest benches first, so the
+lock runs start at once and end 12 minutes in, while most of the 90 trim
+runs are still to come. The trim bench
+takes 0.44 of the run time of the CI run of commit bb790be (117.3
+minutes), because the tester reaches each point the second way from a
+warm start and keeps its decks loaded (design notes, section 2.5). The
+noise, supply and stability decks drop time steps and operating points
+that no figure reads, and the planted compensation fault reruns the
+edges bench, which is the model bench's block runs alone, at 111 to 126 s
+of CPU a corner. A machine with two cores would need about 90 minutes.
 
 7 Layout
 --------
@@ -224,13 +235,14 @@ hand. Each 8:1 mirror of cp_core is one common-centroid array of its nine
 units, with dummies at the row ends and source straps fed at the centre.
 The DAC's reference, fixed and trim source fingers share one array, with
 each bit placed symmetrically about its centre, and its cascodes are a few
-wide fingers beside it. The table below gives each cell's area from the
-signoff runs of the CI run of commit 09d5dc2, before cp_core gained its
-two compensation devices (area unchanged), and the devices of its extraction.
+wide fingers beside it. The steering pairs and the compensation devices
+are five-micrometre fingers beside the cascodes. The table below gives
+each cell's area and the devices of its extraction from the signoff runs
+of the CI run of commit 14329ef.
 
 | Cell     | Area (um2) | Devices drawn                  |
 |----------|------------|--------------------------------|
-| cp_core  | 22,750     | 157 fingers, 30 after merging  |
+| cp_core  | 22,750     | 161 fingers, 32 after merging  |
 | trim_dac | 50,998     | 334 fingers, 57 after merging  |
 
 ![cp_core](doc/cp_core_layout.png)
