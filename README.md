@@ -226,6 +226,13 @@ that no figure reads, and the planted compensation fault reruns the
 edges bench, which is the model bench's block runs alone, at 111 to 126 s
 of CPU a corner. A machine with two cores would need about 90 minutes.
 
+A second clean-clone CI run, of commit c19509f (which changes only the
+documents and plots), gave the same figures in every row and took 27.1
+minutes and 190 CPU minutes (188.2 user, 1.6 system), and its benches
+summed to 167.6 minutes of run time against 158.7 for the same work. The
+CPU time therefore lies at the 180 minutes that the architecture sets,
+about 178 to 190 minutes from run to run on this machine, with no margin.
+
 7 Layout
 --------
 
