@@ -516,4 +516,6 @@ present design answers, with their fixes and the runs that cover them.
        alone. The trim bench's run time fell from 117.3 to 52.1 minutes and
        the bench total from 262.1 to 158.7 minutes.
      - the clean-clone CI run of commit 14329ef (24 December 2026):
-       25.3 minutes on eight cores and 178 CPU minutes (README, section 6).
+       25.3 minutes on eight cores and 178 CPU minutes, and that of commit
+       c19509f: 27.1 minutes and 190 CPU minutes for the same figures, so
+       the CPU target is met with no margin (README, section 6).
