@@ -717,17 +717,30 @@ def interpolate(tune, net, vtune):
     raise SimulationError(f"the ramp never passes VTUNE {vtune} V")
 
 
+def raw_points(path):
+    """Names and the values of every point in an ASCII raw file."""
+    if not path.is_file():
+        raise SimulationError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path.name}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count]]
+    if len(values) % (count + 1) or not values:
+        raise SimulationError(f"{path.name}: values do not fill whole points")
+    # each point is its index followed by one value a variable
+    points = [[float(value) for value in values[start + 1:start + count + 1]]
+              for start in range(0, len(values), count + 1)]
+    return names, points
+
+
 def last_point(path):
     """Names and values of the last point in an ASCII raw file."""
-    lines = path.read_text().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    first = lines.index("Variables:") + 1
-    names = [line.split()[1] for line in lines[first:first + count]]
-    values = " ".join(lines[lines.index("Values:") + 1:]).split()
-    point = values[-count:]
-    if len(values) % (count + 1) or not point:
-        raise SimulationError(f"{path.name}: values do not fill whole points")
-    return names, [float(value) for value in point]
+    names, points = raw_points(path)
+    return names, points[-1]
 
 
 class Tester:

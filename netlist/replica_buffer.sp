@@ -46,12 +46,20 @@ xtail4      ptail     ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng
 * quarter-size replica driven from inp alone hands the same share of its own
 * tail to the NMOS pair. Taking the NMOS tail from ptail instead lets a low
 * out starve the NMOS pair, which gives gmin stepping a false branch.
-xswitch     vss       steerref  ptail     vdda  sg13_hv_pmos  w=80u   l=2u    ng=8  ; long for a soft hand-over, 0.08 V tail margin at ss
+xswitch     vss       switchref ptail     vdda  sg13_hv_pmos  w=80u   l=2u    ng=8  ; long for a soft hand-over, 0.08 V tail margin at ss
 xreptail    reptail   ibias     vdda      vdda  sg13_hv_pmos  w=16u   l=1u    ng=2  ; 20 uA, a 10 uA replica starves under gmin stepping
 xreplica    vss       inp       reptail   vdda  sg13_hv_pmos  w=80u   l=0.5u  ng=4  ; quarter of the pair
-xrepswitch  steer     steerref  reptail   vdda  sg13_hv_pmos  w=20u   l=2u    ng=2  ; quarter of xswitch
-xrefupper   vdda      steerref  vss           rhigh         w=0.5u  l=102u  b=0   ; 300 kohm, vdda/2
-xreflower   steerref  vss       vss           rhigh         w=0.5u  l=102u  b=0
+xrepswitch  steer     replicaref reptail  vdda  sg13_hv_pmos  w=20u   l=2u    ng=2  ; quarter of xswitch
+
+* Set the replica's switch 2.4 % of vdda (80 mV at 3.3 V) above the pair's,
+* so that the NMOS pair takes its share late. Both pairs run in moderate
+* inversion, where gm/Id rises as the current falls: from one gate, equal
+* shares give 20 to 25 % more input gm than one pair alone, and the loop
+* then has too little phase margin at fast process and -40 C.
+xrefupper   vdda      replicaref vss          rhigh         w=0.5u  l=99.53u b=0  ; with xreflower 300 kohm, vdda/2
+xrefreplica replicaref steerref  vss          rhigh         w=0.5u  l=2.47u  b=0  ; 7.3 kohm, 40 mV at 3.3 V
+xrefswitch  steerref  switchref  vss          rhigh         w=0.5u  l=2.47u  b=0  ; 7.3 kohm, 40 mV at 3.3 V
+xreflower   switchref vss        vss          rhigh         w=0.5u  l=99.53u b=0
 xrefcap     steerref  vss                     cap_cmim      w=10u   l=10u         ; 0.15 pF, holds steerref
 
 xsteerdiode steer     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng=1  ; 20 uA unit
@@ -63,9 +71,9 @@ xsteerm4    ntail     steer     vss       vss   sg13_hv_nmos  w=8u    l=1u    ng
 * ----------------------------------------------------------------------------
 * Input pairs
 * ----------------------------------------------------------------------------
-xinn1       foldtr    inp       ntail     vss   sg13_hv_nmos  w=80u   l=1u    ng=8  ; weak inversion, gm/Id 17 at 40 uA, 80 um2 for offset
+xinn1       foldtr    inp       ntail     vss   sg13_hv_nmos  w=80u   l=1u    ng=8  ; moderate inversion, gm/Id 17 at 40 uA, 80 um2 for offset
 xinn2       foldtl    inn       ntail     vss   sg13_hv_nmos  w=80u   l=1u    ng=8
-xinp1       foldbr    inp       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8  ; weak inversion, gm/Id 16, near the NMOS pair
+xinp1       foldbr    inp       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8  ; moderate inversion, gm/Id 16, near the NMOS pair
 xinp2       foldbl    inn       ptail     vdda  sg13_hv_pmos  w=160u  l=0.5u  ng=8
 
 * ----------------------------------------------------------------------------
