@@ -77,7 +77,7 @@ edges, and the customer's filter of section 7 on cpout.
 The table below gives each figure over the three sign-off corners (tt at
 3.3 V and 27 C, ss at 3.0 V and -40 C with wcs passives, ff at 3.6 V and
 85 C with bcs passives), from the signoff run of ``signoff/pilotpump.toml``
-in the clean-clone CI run of commit 14329ef on 24 December 2026. cp_core
+in the clean-clone CI run of commit 2dd1f11 on 24 December 2026. cp_core
 and trim_dac are simulated from their extraction, the other blocks from
 their schematic. "Transistors" marks a figure simulated on that netlist,
 "model" one from the error and noise model with parameters from block runs
@@ -93,9 +93,9 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - Limit
      - Source
    * - Net current after trim at VTUNE 1.5 V (% of Icp)
-     - 0.013
-     - 0.37
-     - 0.44
+     - 0.0013
+     - 0.36
+     - 0.41
      - at most 1
      - transistors
    * - Net current after trim over VTUNE 0.6 to 2.4 V (% of Icp)
@@ -107,7 +107,7 @@ at the same corner. Mismatch rows give the worst of 30 samples.
    * - Average gain (nA/ps)
      - 80.83
      - 80.84
-     - 81.39
+     - 81.38
      - 77.52 to 85.64
      - transistors
    * - Local slope from 5 to 25 ps, leading (%)
@@ -149,7 +149,7 @@ at the same corner. Mismatch rows give the worst of 30 samples.
    * - Model against the transistor curve (uA)
      - 0.14
      - 0.16
-     - 0.22
+     - 0.21
      - at most 2
      - model and transistors
    * - Static phase offset at VTUNE 0.6 V (ps)
@@ -165,27 +165,27 @@ at the same corner. Mismatch rows give the worst of 30 samples.
      - -30 to 30
      - model
    * - Static phase offset at VTUNE 2.4 V (ps)
-     - -9.80
+     - -9.85
      - -8.64
      - -2.64
      - -30 to 30
      - model
    * - Peak phase error in lock (ps)
-     - 0.49
-     - 0.49
-     - 6.76
+     - 0.44
+     - 0.44
+     - 6.75
      - at most 50
      - transistors
    * - Buffer phase margin (degrees)
-     - 63.2
+     - 65.1
      - 68.7
-     - 69.7
+     - 69.8
      - at least 60
      - transistors
    * - Buffer offset after trim (mV)
-     - 0.30
-     - 7.92
-     - 8.23
+     - 0.64
+     - 6.59
+     - 6.96
      - at most 10
      - transistors
    * - Supply current at 3.3 V, 27 C (mA)
@@ -219,7 +219,8 @@ corner.
 
 In lock the static phase offset stays within 10 ps of zero over the VTUNE
 range. The lock bench with the VCO centred at VTUNE 0.6 and 2.4 V
-(``make lock-ends``, outside CI) read a mean phase error of +0.65 to
+(``make lock-ends``, outside CI, on the design before the replica
+buffer's reference taps) read a mean phase error of +0.65 to
 +1.46 ps at 0.6 V and -1.18 to -9.19 ps at 2.4 V over the three corners,
 and a peak of at most 9.42 ps (section 3.3 of the design notes).
 
@@ -270,11 +271,17 @@ README, section 7.
 ==============
 
 Three faults are planted by the sign-off: the DOWN dummy switch's gate on
-dn (range row, 46.4 to 46.5 % against 3 %), the UP compensation device's
-gate on upb (edge-charge doublet row, 78.1 to 81.1 fC against 50 fC) and a
-mirror drain strap in the layout (LVS of cp_core). All three were caught
-in the CI run of section 4. The crossings of the corners are recorded in
-section 3.1 of the design notes, on designs before the present steering
-pairs, and were not run again on them. ``make lock-ends`` and ``make
-lock-worst`` run the lock bench at both VTUNE ends at every corner,
-outside CI, and section 3.3 of the design notes gives their figures.
+dn (range row), the UP compensation device's gate on upb (edge-charge
+doublet row) and a mirror drain strap in the layout (LVS of cp_core). In
+the CI run of section 4 the first and the third were caught, and the
+second did not run, because its build failed when KLayout could not open
+the kit's ptap1 PCell source. The buffer's phase margin is read over the
+whole VTUNE range, with 25 mV steps over the input pairs' hand-over, in
+all three steering states. A project row holds it at fast process and
+-40 C at 3.0 and 3.6 V, where the input pairs' transconductance is
+highest: 61.56 and 65.13 degrees in that run. Section 3.1 of the design
+notes gives the crossings of the corners on the present design, where the
+thinnest phase margin is 61.0 degrees with slow transistors and bcs
+passives. ``make lock-ends`` and ``make lock-worst`` run the lock bench at
+both VTUNE ends at every corner, outside CI, and section 3.3 of the design
+notes gives their figures.

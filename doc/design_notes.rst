@@ -355,7 +355,7 @@ the fix.
   decoupling capacitor.
 - At VTUNE 0.6 and 2.4 V only one input pair conducts, which halved the
   bandwidth (recovery 6 to 10 ns). A current switch hands the tail from one
-  pair to the other, and both pairs run in weak inversion.
+  pair to the other, and both pairs run in moderate inversion.
 - An output resonance left a ringing tail above 5 mV. A 60 ohm rppd resistor
   damps the decoupling capacitor.
 - Bias nodes were kicked by 20 to 70 mV. 0.6 pF bypass capacitors hold them.
@@ -415,6 +415,41 @@ the fix.
   2.4 mV sigma, from the top sources as well as the pair and the mirror,
   while the fast corner keeps its phase margin above 60 degrees
   (63.07 degrees in the CI run of commit f8249cb).
+- The phase margin fell below 60 degrees where the input pairs hand over,
+  at fast process and -40 C: 57.15 degrees at 3.0 V (VTUNE 1.825 V, idle)
+  and 59.28 degrees at 3.6 V (2.125 V, sourcing), in runs of the stability
+  bench over the whole VTUNE range before the change (``signoff sim`` at
+  ff_3v6_85c with ``--at temp=-40``, 24 December 2026). The bench had read
+  VTUNE 0.6, 1.5 and 2.4 V only, and none of them lies on the hand-over.
+  Both pairs run in moderate inversion, where gm/Id rises as the current
+  falls. With the pair switch and the replica switch on one gate at
+  vdda/2, equal shares gave 22 to 25 % more input gm than one pair alone,
+  and the unity-gain frequency rose from 68 to 89 MHz. Three changes were
+  tried on the input gm, read by a DC sweep of both pairs' gm at eight
+  corners and crossings.
+
+  1. The replica switch at 10, 7 and 5 um in place of 20 um. The NMOS
+     pair's share grew more slowly rather than later. At 10 um the rise
+     fell to 0.7 to 7 %, but the gm dipped by up to 15 %, and at 3.6 V the
+     NMOS pair had not taken the whole tail at 2.4 V (515 against 607 uS
+     at ff).
+  2. The replica switch's gate alone 40 to 120 mV above vdda/2. At 80 mV
+     the rise was 3.5 % at most, with 566 uS left at 2.4 V at ff.
+  3. The two gates 40 mV either side of vdda/2 at 3.3 V, from two 7.3 kohm
+     taps of the reference divider. The rise is 3.4 % at most and the dip
+     8 % at most, with 575 uS at 2.4 V at ff. 50 mV either side removed
+     the rise and dipped 12 %.
+
+  The third is kept. The worst margin of every corner and crossing now lies
+  at VTUNE 2.4 V, idle, where only the NMOS pair conducts (section 3.1).
+  There the loop reads about 10 degrees less than with the PMOS pair alone
+  at nearly the same unity-gain frequency (61.6 degrees at 66.9 MHz
+  against 72.2 degrees at 68.1 MHz at VTUNE 1.4 V, ff, 3.0 V, -40 C, idle,
+  in ``make crossings`` of section 3.1), so the NMOS pair's path through
+  the top cascodes sets the margin. It was not traced further, and the 63 degrees that the
+  review of the signed-off design asks at every corner and crossing
+  (finding K4) is not reached at 2.4 V with fast transistors cold or slow
+  transistors with bcs passives.
 - The operating point failed in a few of 54 loop cases of the first cut
   without a nodeset on dummy. The replica tail above removed the false
   branch behind those failures. The macro benches still start dummy at
@@ -679,6 +714,30 @@ the fix.
   15 s), six deck loads (7 s) and the two ramps (4.4 s). A ramp step of
   1 ms in place of 0.5 ms moved the ramp reads by 0.005 uA, so it was
   kept.
+
+- Reading the buffer loop over the whole VTUNE range with the operating
+  points of the former stability deck would have cost about 12 s a point
+  and state (two AC analyses), because every AC analysis solves its operating
+  point again, with about 1400 iterations of gmin stepping from a zero
+  start. The stability bench now takes each point's nodesets from a DC
+  sweep of VTUNE at the same voltage, reloads them by reset before the
+  point, and runs KLU over 5 to 500 MHz, which brings an AC analysis to
+  about 15 iterations and the bench to about 90 s at tt for 26 points in
+  three states. Two shortcuts failed. Nodesets from a point 0.1 V away
+  sent the points near 1.3 and 1.4 V at tt back to gmin stepping. In one
+  deck holding four copies of the loop, Sparse's reordering took 4.6 s an
+  operating point.
+- At ss_3v0_m40c no DC method reached the idle point at VTUNE 1.1 V, even
+  from nodesets on all 4239 nodes of the sweep's solution there, and
+  ngspice's 10 us transient fallback left por 2.8 V below charge. The
+  sweep itself stepped through a false point at 0.975 V, from either
+  direction, and left pgate 3.1 mV below pgate_raw from there on. The
+  bench now starts each filtered node at its raw node and puts 1 pS from
+  every node to ground in the AC deck. That point then holds por 0.3 mV
+  and pgate 3.1 mV from their raw nodes, and the loop gain of every point
+  of that run agreed with the run without the shunt to the 10 digits that
+  wrdata writes. Each operating point is checked for the buffer holding
+  dummy within 50 mV and each filter within 10 mV of its raw node.
 
 2.6 Dead-zone margin and the slow-hot floor
 -------------------------------------------
@@ -1228,9 +1287,11 @@ offset_model_2400 hold within 30 ps at every corner.
 crossings of the architecture (section 5.1): noise (pfd and the pump),
 range (cp_core, trim_dac and the tester), stability (replica_buffer) and
 startup (bias_gen). cp_core and trim_dac are simulated from their
-extraction, with their cascodes drawn as a few wide fingers, and the
-tester reads as in section 2.5. The table below gives the figures of the
-run of 23 December 2026 (``make crossings``, commit 44d49b4).
+extraction, and the tester reads as in section 2.5. The stability bench
+reads the buffer loop over the whole VTUNE range, with 25 mV steps over
+the input pairs' hand-over, in all three steering states. The table below
+gives the figures of the run of 24 December 2026 on the design of commit
+2dd1f11 (``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -1242,53 +1303,57 @@ run of 23 December 2026 (``make crossings``, commit 44d49b4).
      - Buffer phase margin (degrees)
      - Startup (us)
    * - ff, 3.0 V, 85 C, bcs passives
-     - 421
-     - -111.35
-     - 0.32
-     - 62.3
+     - 415
+     - -111.41
+     - 0.31
+     - 62.4
      - 31.4
    * - ff, 3.6 V, -40 C, bcs passives
-     - 320
-     - -113.40
-     - 0.42
-     - 64.9
+     - 310
+     - -113.53
+     - 0.39
+     - 65.1
      - 40.9
    * - ss, 3.6 V, 85 C, wcs passives
-     - 449
-     - -111.11
-     - 0.46
-     - 71.2
+     - 442
+     - -111.17
+     - 0.42
+     - 71.3
      - 62.3
    * - ss, 3.0 V, -40 C, bcs passives
-     - 396
-     - -112.30
-     - 0.34
-     - 60.8
+     - 393
+     - -112.34
+     - 0.31
+     - 61.0
      - 44.7
    * - ff, 3.6 V, 85 C, wcs passives
-     - 409
-     - -111.80
-     - 0.38
-     - 70.9
+     - 398
+     - -111.91
+     - 0.35
+     - 72.5
      - 60.3
 
-Every row holds at every crossing, so no crossing became a project row.
-The figures are those of the run of 22 December 2026 with trim_dac's
-first drawing within 0.04 % of net current, and equal elsewhere. The
-crossing with slow transistors and bcs passives also ran the slow-hot
-rows at 85 C: 0.38 % over VTUNE and -110.58 dBc/Hz, with t_on 474 ps.
-Two figures are close to their limits. The buffer's phase margin is
-60.8 degrees with slow transistors and bcs passives, and 62.3 degrees
-with fast transistors at 3.0 V. Its cause at the first of these was not
-traced.
+Every row holds at every crossing. The same run read the project row
+buffer_phase_margin_fast_cold, which CI also runs, at fast process and
+-40 C: 61.6 degrees at 3.0 V and 65.1 degrees at 3.6 V. The crossing with
+slow transistors and bcs passives also ran the slow-hot rows at 85 C:
+0.37 % over VTUNE and -110.58 dBc/Hz, with t_on 473 ps.
 
-The on-time of 320 ps at fast process, 3.6 V and -40 C is the shortest
+The buffer's phase margin is closest to its limit. At every crossing its
+worst point lies at VTUNE 2.4 V, idle (2.3 V with slow transistors at
+3.6 V and 85 C), where only the NMOS input pair conducts, and the
+hand-over no longer raises the input gm by more than 3.4 % (section 2.3).
+The thinnest margins are 61.0 degrees with slow transistors and bcs
+passives and 61.6 degrees with fast transistors at 3.0 V and -40 C, below
+the 63 degrees that finding K4 of the review of the signed-off design
+asks.
+
+The on-time of 310 ps at fast process, 3.6 V and -40 C is the shortest
 seen. There the tail overshoot of section 2.4 has the least time to decay,
 so ``make crossings`` also runs the gain bench at that crossing. The table
-below gives its run of 23 December 2026 (``signoff sim`` of the gain bench
-at ff_3v6_85c with ``--at temp=-40``, cp_core and trim_dac from their
-extraction, 9.9 minutes), beside the fast corner of the CI run of commit
-f8249cb.
+below gives its run of 24 December 2026 (``signoff sim`` of the gain bench
+at ff_3v6_85c with ``--at temp=-40``, same design), beside the fast corner
+of the CI run in section 2 of the README.
 
 .. list-table::
    :header-rows: 1
@@ -1298,45 +1363,24 @@ f8249cb.
      - ff, 3.6 V, 85 C
      - Limit
    * - Average slope (nA/ps)
-     - 78.16
-     - 78.53
+     - 80.70
+     - 80.83
      - 77.52 to 85.64
    * - Local slope, reference leading (%)
-     - 1.74
-     - 6.07
+     - 1.48
+     - 3.49
      - at most 10
    * - Local slope, reference lagging (%)
-     - 1.84
-     - 0.73
+     - 2.01
+     - 2.82
      - at most 10
    * - Zero-error intercept (ps)
-     - -19.78
-     - -16.15
+     - -1.58
+     - 2.54
      -
 
 Both dead-zone rows hold with wide margins at the cold crossing, so it did
-not become a project row. The shorter pulse did not raise the local
-slope, and the leading row falls from 6.07 to 1.74 %. Why it falls was not
-traced. The average slope is 0.8 % above its lower limit. The
-intercept is 3.6 ps further from zero than at the fast corner, which the
-lock row's 50 ps allows.
-
-That run predates the compensation devices of section 1.8 and the gain
-bench's settled start. The same run of commit bb790be on 23 December 2026
-(``signoff sim``, cp_core and trim_dac from their extraction) read a slope
-of 79.78 nA/ps, local slopes of 9.28 % leading and 2.27 % lagging, and an
-intercept of -9.65 ps. The leading row now has 0.72 % of margin at this
-crossing, against 1.81 % at the fast corner in the CI run of that commit
-(8.19 %). The compensation devices load the up and dnb drivers, which
-raised the leading local slope at ff from 6.07 to 8.67 % (section 1.8),
-and the cold crossing most likely moved for the same reason, which was
-not traced. The row is still met there, so it
-did not become a project row, and it was then the closest margin of the
-design. On a scratch copy of the extracted netlist with the halved pairs,
-the DOWN pass gate and the UP clear device of section 2.10, before the
-reset resistor was shortened, the same run read 80.70 nA/ps, 1.78 %
-leading and 1.60 % lagging (24 December 2026). The crossings were not run
-again on the present design.
+not become a project row.
 
 3.2 Mismatch
 ------------
@@ -1404,10 +1448,12 @@ by its two ways at 27 C).
 
 ``make lock-ends`` runs the lock bench with the VCO centred at VTUNE 0.6
 and 2.4 V at every corner, at code 16. The table below gives its run of
-24 December 2026 on the present design (cp_core and trim_dac from their
-extraction), beside the model bench's figures of the same day at the
-same VTUNE. Spurs are given from the pump current's fundamental and from
-the VTUNE ripple over the last 20 cycles.
+24 December 2026 on the design of commit 14329ef (cp_core and trim_dac
+from their extraction), beside the model bench's figures of the same day
+at the same VTUNE. Spurs are given from the pump current's fundamental and
+from the VTUNE ripple over the last 20 cycles. The replica buffer's
+reference taps of section 2.3 came later, and the ends were not run again
+with them.
 
 .. list-table::
    :header-rows: 1
@@ -1471,7 +1517,8 @@ current's where the spur is above -100 dBc. At 0.6 V both are below
 ``make lock-worst`` runs the lock bench at each end at the trim code
 whose residual lies nearest 3 % of the sign that the model finds worse
 there (code 22, about -2.9 %, at 0.6 V and code 9, about +3.2 %, at
-2.4 V). The table below gives its run of 24 December 2026, with the model's
+2.4 V). The table below gives its run of 24 December 2026 on the same
+design, with the model's
 spur at the residual that the code gives.
 
 .. list-table::

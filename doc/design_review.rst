@@ -505,6 +505,12 @@ present design answers, with their fixes and the runs that cover them.
      - ``make lock-worst`` at every corner (24 December 2026, design
        notes, section 3.3), and the pytest case of edges read at a known
        offset. Not covered in CI.
+   * - K4
+     - 57.2 degrees at the pairs' hand-over, fast, 3.0 V, -40 C.
+     - moderate
+     - Switch gates 80 mV apart hold the input gm within 3.4 %. The worst,
+       61.0 degrees at 2.4 V, stays below 63.
+     - buffer_phase_margin_fast_cold in CI
    * - K6
      - CI took 47 to 50 minutes on an idle machine and 284 CPU minutes,
        which a two-core machine would run past its 120-minute limit.

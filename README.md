@@ -36,8 +36,8 @@ The macro is five leaf subcircuits under the top level ``pilotpump``.
 ---------
 
 The table below gives the figures of the signoff run of
-``signoff/pilotpump.toml`` in the clean-clone CI run of commit 14329ef on
-24 December 2026 (``bash .ci/run``, 25 minutes on eight cores). cp_core
+``signoff/pilotpump.toml`` in the clean-clone CI run of commit 2dd1f11 on
+24 December 2026 (``bash .ci/run``, 34 minutes on eight cores). cp_core
 and trim_dac are simulated from their extraction (capacitance only), and
 pfd, replica_buffer and bias_gen from their schematics, a mix that signoff
 reports as schematic. Corners are tt at 3.3 V and 27 C, ss at 3.0 V and
@@ -47,36 +47,44 @@ over mismatch samples gives the worst of its 30 samples. The datasheet
 
 | Row                                             | Limit          | tt      | ss      | ff      | Status  |
 |-------------------------------------------------|----------------|---------|---------|---------|---------|
-| trim residual (%)                               | at most 1      | 0.37    | 0.44    | 0.40    | met     |
+| trim residual (%)                               | at most 1      | 0.36    | 0.35    | 0.41    | met     |
 | net current over VTUNE 0.6 to 2.4 V (%)         | at most 3      | 0.34    | 0.31    | 0.35    | met     |
-| the same, each sample after its trim (%)        | at most 3      |         | 0.60    |         | met     |
-| average gain (nA/ps)                            | 77.52 to 85.64 | 80.84   | 81.39   | 80.83   | met     |
+| the same, each sample after its trim (%)        | at most 3      |         | 0.54    |         | met     |
+| average gain (nA/ps)                            | 77.52 to 85.64 | 80.84   | 81.38   | 80.83   | met     |
 | local slope, reference leading (%)              | at most 10     | 4.62    | 2.64    | 3.48    | met     |
-| local slope, reference lagging (%)              | at most 10     | 1.34    | 2.21    | 2.82    | met     |
+| local slope, reference lagging (%)              | at most 10     | 1.34    | 2.37    | 2.82    | met     |
 | charge-pump noise floor (dBc/Hz)                | at most -110   | -112.09 | -112.29 | -111.95 | met     |
-| buffer phase margin (degrees)                   | at least 60    | 68.68   | 69.68   | 63.18   | met     |
-| buffer offset after trim (mV)                   | at most 10     | 7.92    | 7.52    | 8.23    | met     |
+| buffer phase margin (degrees)                   | at least 60    | 68.72   | 69.80   | 65.07   | met     |
+| the same at -40 C, 3.0 and 3.6 V (degrees)      | at least 60    |         |         | 61.56, 65.13 | met |
+| buffer offset after trim (mV)                   | at most 10     | 6.59    | 6.29    | 6.96    | met     |
 | reference spur, model (dBc)                     | at most -75    | -95.8   | -92.6   | -98.3   | met     |
 | largest edge-charge doublet, model (fC)         | at most 50     | 10.4    | 13.7    | 9.0     | met     |
 | static offset at VTUNE 0.6 V, model (ps)        | -30 to 30      | 1.19    | 0.11    | 1.70    | met     |
 | static offset at VTUNE 1.5 V, model (ps)        | -30 to 30      | 0.00    | -7.06   | 2.44    | met     |
-| static offset at VTUNE 2.4 V, model (ps)        | -30 to 30      | -8.64   | -9.80   | -2.64   | met     |
-| model against the transistor curve (uA)         | at most 2      | 0.16    | 0.14    | 0.22    | met     |
+| static offset at VTUNE 2.4 V, model (ps)        | -30 to 30      | -8.64   | -9.85   | -2.64   | met     |
+| model against the transistor curve (uA)         | at most 2      | 0.16    | 0.14    | 0.21    | met     |
 | supply current (mA)                             | at most 4.5    | 2.55    |         |         | met     |
-| peak phase error in lock (ps)                   | at most 50     | 0.49    | 6.76    | 2.83    | met     |
+| peak phase error in lock (ps)                   | at most 50     | 0.44    | 6.75    | 2.86    | met     |
 | acquisition from VTUNE 0.6 V (us)               | at most 5      | 0.93    |         |         | met     |
 | startup from a supply ramp (us)                 | at most 2000   | 52.9    | 89.1    | 30.3    | met     |
 | net current settled after a code step (ms)      | at most 10     | 4.64    | 7.30    | 2.77    | met     |
 
 Every row of the specification was met in that run, and so were the
-project rows, the nine goals that compare the model's code-16 spur and
+project rows and the nine goals that compare the model's code-16 spur and
 static offset with the lock and gain benches and those two benches with
-each other, and the three planted faults. All three configurations ended
-in SIGNOFF PASS, signoff/pending is empty, and CI exited 0. The static
+each other. The buffer's phase margin is read over the whole VTUNE range,
+with 25 mV steps over the input pairs' hand-over, and its worst point lies
+at VTUNE 2.4 V at every corner. The planted faults dummy_switch_gate and
+cp_core's strap were caught, but the build of compensation_gate failed
+there, when KLayout could not open the kit's ptap1 PCell source, which is
+in place. That run therefore ended in SIGNOFF FAIL for pilotpump, with
+cp_core and trim_dac at SIGNOFF PASS and signoff/pending empty. The static
 offset rows hold the model's offset at each VTUNE within the 30 ps of the
 offset budget (architecture, section 4.5), and the lock runs at the ends
 of the VTUNE range, which CI does not run, are recorded in section 3.3 of
-the design notes.
+the design notes. The replica buffer's reference divider has two more
+resistors than before, which changes the order of the mismatch draws, so
+the 30 samples of each corner are not those of earlier runs.
 
 ![Acquisition at typical](doc/acquire_tt.png)
 
@@ -156,6 +164,11 @@ average current at ten phase errors from -500 to +500 ps. The edges
 bench (``benches/model_bench.py edges``) runs the block transients alone
 and gives the largest edge-charge doublet, which the edge_doublet row and
 its planted fault read.
+The stability bench (``benches/stability.py``) reads the replica buffer's
+loop by Middlebrook's double injection, idle, sourcing and sinking the
+steered current, on a 0.1 V grid of VTUNE from 0.6 to 2.4 V and in 25 mV
+steps within 0.1 V of the input pairs' hand-over, which a DC sweep of
+both pairs' transconductance finds first.
 
 ``make layout`` draws cp_core and trim_dac into ``build/gds``.
 ``make crossings`` runs each block's shortest bench at the corner
@@ -190,48 +203,41 @@ extraction. CI runs every configuration under ``signoff/``.
 
 Each bench run is one ngspice thread. The table below gives the run time of
 each bench of ``signoff/pilotpump.toml``, summed over its corners and
-samples, in the clean-clone CI run of commit 14329ef on 24 December 2026,
+samples, in the clean-clone CI run of commit 2dd1f11 on 24 December 2026,
 with eight runs on eight cores. A run's time is taken from the times of the
 files in its folder, from its first file to its last.
 
 | Bench     | Runs | Run time (min) | Longest run (min) |
 |-----------|------|----------------|-------------------|
-| trim      | 90   | 52.1           | 3.4               |
-| lock      | 3    | 33.4           | 11.8              |
-| gain      | 3    | 22.6           | 8.3               |
-| model     | 3    | 19.5           | 7.2               |
-| acquire   | 1    | 9.3            | 9.3               |
-| edges     | 3    | 5.9            | 2.1               |
-| noise     | 4    | 5.8            | 1.7               |
-| stability | 3    | 3.7            | 1.3               |
-| startup   | 3    | 2.2            | 0.8               |
-| range     | 4    | 1.7            | 0.5               |
-| supply    | 1    | 1.4            | 1.4               |
-| settle    | 3    | 1.0            | 0.4               |
-| all       | 121  | 158.7          |                   |
+| trim      | 90   | 87.4           | 9.2               |
+| lock      | 3    | 43.2           | 15.6              |
+| gain      | 3    | 29.3           | 10.6              |
+| model     | 3    | 25.7           | 10.1              |
+| acquire   | 1    | 11.8           | 11.8              |
+| noise     | 4    | 8.4            | 2.6               |
+| edges     | 3    | 8.2            | 2.9               |
+| stability | 5    | 8.0            | 2.2               |
+| startup   | 3    | 2.9            | 1.1               |
+| range     | 4    | 2.2            | 0.7               |
+| supply    | 1    | 2.1            | 2.1               |
+| settle    | 3    | 1.3            | 0.5               |
+| all       | 123  | 230.4          |                   |
 
-The whole CI run took 25.3 minutes and 178 minutes of CPU (176.5 user and
-1.6 system, read by ``/usr/bin/time`` around ``bash .ci/run``), against
+The whole CI run took 33.6 minutes and 249 minutes of CPU (246.8 user and
+2.4 system, read by ``/usr/bin/time`` around ``bash .ci/run``), against
 the 35 minutes and 180 CPU minutes that the architecture sets (section
-4.7). Of these the spec check of ``signoff/pilotpump.toml`` took 21.0
-minutes and its planted faults 2.2 minutes, and trim_dac's configuration
-about 2 minutes. The locked rows start the longest benches first, so the
-lock runs start at once and end 12 minutes in, while most of the 90 trim
-runs are still to come. The trim bench
-takes 0.44 of the run time of the CI run of commit bb790be (117.3
-minutes), because the tester reaches each point the second way from a
-warm start and keeps its decks loaded (design notes, section 2.5). The
-noise, supply and stability decks drop time steps and operating points
-that no figure reads, and the planted compensation fault reruns the
-edges bench, which is the model bench's block runs alone, at 111 to 126 s
-of CPU a corner. A machine with two cores would need about 90 minutes.
-
-A second clean-clone CI run, of commit c19509f (which changes only the
-documents and plots), gave the same figures in every row and took 27.1
-minutes and 190 CPU minutes (188.2 user, 1.6 system), and its benches
-summed to 167.6 minutes of run time against 158.7 for the same work. The
-CPU time therefore lies at the 180 minutes that the architecture sets,
-about 178 to 190 minutes from run to run on this machine, with no margin.
+4.7). The CPU target is missed. The CI run of commit 14329ef took 178
+CPU minutes. Against it, the benches that did not change ran 27 to 32 %
+longer in this run (lock, gain, model, acquire), and the trim bench 68 %
+longer on its new mismatch draws. The former stability deck, run alone
+at tt on the same day, took 111 s against the 78 s of its longest run in
+the CI run of commit 14329ef. The stability bench reads 26 VTUNE points in
+three states at each corner where the former deck read three points, and
+its five runs (three corners and the two supplies of
+buffer_phase_margin_fast_cold) took 8.0 minutes against the former deck's
+3.7 minutes for three. The locked rows start the longest benches first,
+so the lock runs start at once. A machine with two cores would need about
+two hours.
 
 7 Layout
 --------
