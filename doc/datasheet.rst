@@ -275,7 +275,9 @@ dn (range row), the UP compensation device's gate on upb (edge-charge
 doublet row) and a mirror drain strap in the layout (LVS of cp_core). In
 the CI run of section 4 the first and the third were caught, and the
 second did not run, because its build failed when KLayout could not open
-the kit's ptap1 PCell source. The buffer's phase margin is read over the
+the kit's ptap1 PCell source. The CI run of commit 3ec3dfc, with the same
+figures, caught all three (46.40 to 46.54 % against 3 %, 78.1 to 81.1 fC
+against 50 fC, and LVS). The buffer's phase margin is read over the
 whole VTUNE range, with 25 mV steps over the input pairs' hand-over, in
 all three steering states. A project row holds it at fast process and
 -40 C at 3.0 and 3.6 V, where the input pairs' transconductance is

@@ -77,8 +77,13 @@ with 25 mV steps over the input pairs' hand-over, and its worst point lies
 at VTUNE 2.4 V at every corner. The planted faults dummy_switch_gate and
 cp_core's strap were caught, but the build of compensation_gate failed
 there, when KLayout could not open the kit's ptap1 PCell source, which is
-in place. That run therefore ended in SIGNOFF FAIL for pilotpump, with
-cp_core and trim_dac at SIGNOFF PASS and signoff/pending empty. The static
+in place. That run therefore ended in SIGNOFF FAIL for pilotpump. The
+clean-clone CI run of commit 3ec3dfc, which changes only documents and
+plots, gave the same values.csv, caught all three faults
+(dummy_switch_gate by the range row at 46.40 to 46.54 %, compensation_gate
+by the doublet row at 78.1 to 81.1 fC, the strap by LVS), ended in SIGNOFF
+PASS for all three configurations with signoff/pending empty, and exited 0
+after 34.5 minutes and 247 CPU minutes. The static
 offset rows hold the model's offset at each VTUNE within the 30 ps of the
 offset budget (architecture, section 4.5), and the lock runs at the ends
 of the VTUNE range, which CI does not run, are recorded in section 3.3 of
