@@ -56,7 +56,7 @@ xrepswitch  steer     replicaref reptail  vdda  sg13_hv_pmos  w=20u   l=2u    ng
 * inversion, where gm/Id rises as the current falls: from one gate, equal
 * shares give 20 to 25 % more input gm than one pair alone, and the loop
 * then has too little phase margin at fast process and -40 C.
-xrefupper   vdda      replicaref vss          rhigh         w=0.5u  l=99.53u b=0  ; with xreflower 300 kohm, vdda/2
+xrefupper   vdda      replicaref vss          rhigh         w=0.5u  l=99.53u b=0  ; with xrefreplica 300 kohm, as is the lower side
 xrefreplica replicaref steerref  vss          rhigh         w=0.5u  l=2.47u  b=0  ; 7.3 kohm, 40 mV at 3.3 V
 xrefswitch  steerref  switchref  vss          rhigh         w=0.5u  l=2.47u  b=0  ; 7.3 kohm, 40 mV at 3.3 V
 xreflower   switchref vss        vss          rhigh         w=0.5u  l=99.53u b=0
